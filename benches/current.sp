@@ -1,0 +1,39 @@
+kinchg trickle and constant current at four cell voltages
+.param vdd=5.0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.inc
+.include drive.inc
+
+* wake at 2.8 V, then step the cell through 3.1, 3.55 and 4.0 V
+vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+rpd pd0 pd 1k
+vocv ocv 0 pwl(0 2.8 300u 2.8 310u 3.1 500u 3.1 510u 3.55 700u 3.55 710u 4.0 900u 4.0)
+vsns cell ocv 0
+rs bat cell 2
+xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+
+.options method=gear
+.control
+set num_threads=1
+save i(vsns) v(vin) xdut.xcharger.well v(eoc) v(trk)
+tran 0.2u 900u 0 1u
+meas tran i28 avg i(vsns) from=260u to=300u
+meas tran i31 avg i(vsns) from=460u to=500u
+meas tran i355 avg i(vsns) from=660u to=700u
+meas tran i40 avg i(vsns) from=860u to=900u
+meas tran dwell avg v(xdut.xcharger.well) from=660u to=700u
+meas tran dvin avg v(vin) from=660u to=700u
+let itrickle_ma = i28*1000
+let icc31 = i31*1000
+let icc355 = i355*1000
+let icc40 = i40*1000
+let well_mv = (dwell-dvin)*1000
+echo "itrickle_ma = $&itrickle_ma"
+echo "icc_ma = $&icc31"
+echo "icc_ma = $&icc355"
+echo "icc_ma = $&icc40"
+echo "well_mv = $&well_mv"
+meas tran eocmax max v(eoc) from=250u to=900u
+echo "eoc_max_after_wake = $&eocmax"
+.endc
+.end

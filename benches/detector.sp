@@ -1,0 +1,27 @@
+kinchg 3 V detector trip points on a cell ramp
+.param vdd=5.0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells.inc
+.include drive.inc
+
+* wake at 3.2 V, ramp down to 2.8 V and back over 2 ms each way
+vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+rpd pd0 pd 1k
+vocv ocv 0 pwl(0 3.2 0.2m 3.2 2.2m 2.8 4.2m 3.2)
+vsns cell ocv 0
+rs bat cell 2
+xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+
+.options method=gear
+.control
+set num_threads=1
+save v(bat) v(trk)
+tran 0.5u 4.2m 0 2u
+* TRK swings 0 to BAT, so each edge is read at half the cell voltage
+let trkn = v(trk)/v(bat)
+meas tran vtrip_v find v(bat) when trkn=0.5 rise=1 from=0.2m
+meas tran vtrip_rise_v find v(bat) when trkn=0.5 fall=1 from=2.2m
+echo "vtrip_v = $&vtrip_v"
+echo "vtrip_rise_v = $&vtrip_rise_v"
+.endc
+.end

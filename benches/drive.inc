@@ -1,0 +1,12 @@
+* pin drives and loads with VIN present: VBG, IBIAS and CHEN through real source impedances
+vvin vin 0 {vdd}
+vbg0 vbg0 0 1.2
+rbg vbg0 vbg 10k
+cbg vbg 0 1p
+iibias 0 ibias 100n
+ribias ibias 0 1g
+cibias ibias 0 1p
+vchen0 chen0 0 {vdd}
+rchen chen0 chen 1k
+ceoc eoc 0 0.1p
+ctrk trk 0 0.1p
