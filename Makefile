@@ -1,6 +1,7 @@
 # kinchg build: xschem netlists of the leaf cells, then the benches through signoff
 CELLS := kc_bias kc_opamp kc_rdiv kc_core kc_chain kc_det
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

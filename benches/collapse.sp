@@ -26,16 +26,21 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 set num_threads=1
 save i(vsns)
 let worst = -1
+* reverse conduction is read as the 10 us average, so the nanosecond gate-charge spikes of a
+* switching edge do not count as current out of the cell
 foreach vcell 2.6 3.7 4.2
   alter vocv dc = $vcell
-  tran 2u 22m 0 20u
-  meas tran iout min i(vsns)
-  let irev = -iout*1e6
+  tran 10u 22m 0 1u
+  let charge = integ(i(vsns))
+  linearize charge
+  let n = length(charge)
+  let window = (charge[1,n-1] - charge[0,n-2])/10u
+  let irev = -vecmin(window)*1e6
   if irev > worst
     let worst = irev
   end
   echo "cell at $vcell V: $&irev uA out of the cell at most"
-  destroy
+  destroy all
 end
 let irev_ua = worst
 echo "irev_ua = $&irev_ua"

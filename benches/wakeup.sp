@@ -1,4 +1,4 @@
-kinchg wake-up from PD falling
+kinchg wake-up from PD falling, cell at 3.7 V and in the last 30 mV of constant voltage
 .param vdd=5.0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
@@ -35,5 +35,14 @@ let icharge_ma = ifinal*1000
 let t_wake_us = (t_wake-10u)*1e6
 echo "icharge_ma = $&icharge_ma"
 echo "t_wake_us = $&t_wake_us"
+destroy all
+
+* a restart at 4.18 V must resume charging: the end-of-charge comparator keeps its I_T/10
+* reference until the wake-up has settled, though EOC starts high
+alter vocv dc = 4.18
+tran 0.1u 250u 0 0.2u
+meas tran i418 avg i(vsns) from=230u to=250u
+let icharge418_ma = i418*1000
+echo "icharge418_ma = $&icharge418_ma"
 .endc
 .end

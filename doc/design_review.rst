@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan for kinchg was reviewed before design by working concrete cases through it. A second review of the
+plan and the specification added two more cases (C1 and C2). The table gives each failing case, its severity,
+the fix as built in the first-cut transistors, and the row or run that covers it. Figures name their run and
+come from the schematics at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - #
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R1
+     - A 20 % end-of-charge hysteresis re-arms 1.4 mV below float, which the cut-off step and the detector's
+       drain on the cell use up, so charging restarts in bursts.
+     - serious
+     - The comparator's reference switches from 1 to 5 of 10 units while EOC is high, so EOC releases only
+       when I_OUT exceeds I_T/2. The float bench reads the re-arm 52 mV below float at tt, because the pair's
+       slope factor is near 1.9 with its source 2.8 V above the substrate.
+     - charge bench phase 4 (the run lasts half the constant-current time past end of charge with the detector
+       drawing 2.5 uA from the cell); the project's row rearm (float.rearm_mv at least 15 mV)
+   * - R2
+     - A x1000 pass mirror leaves a 0.9 um^2 diode, so the mirror spreads 8 % at 2 mA and 20 % at 0.2 mA.
+     - serious
+     - The chain is x100 then x200. The first mirror is 100 pairs of W=0.42 L=20 units against the core's
+       output diode, and the pass diode is W=26 L=5 (130 um^2). Every chain device is in strong inversion at
+       the 0.2 mA point.
+     - cc, trickle and eoc rows with 10 samples at every corner
+   * - R3
+     - A short pass device has an Early voltage of 3 to 5 V against a VSD that runs from 0.5 to 2.7 V.
+     - serious
+     - Pass device and diode at L = 5 um. At ss, 0 C the pass current at 0.49 V VSD is within 2 % of its value
+       at 1.3 V (chain block bench).
+     - cc row at ss (cell 4.0 V) and ff (cell 3.1 V), trickle row at ff
+   * - R4
+     - Fold sources at 150 mV run in weak inversion, and in trickle their error grows twelvefold.
+     - serious
+     - The pair's source sits near 2.8 V, and a replica follower on the inputs puts the fold nodes near 3.5 V,
+       so the fold sources are long units in strong inversion. They copy the tail after the steal, so their
+       ratio to I_T holds in trickle.
+     - trickle and cc rows with 10 samples at every corner
+   * - R5
+     - A well switch driven by VIN-domain EN conducts from the cell into VIN at VIN = 0, and drags WELL to VIN
+       when VIN sags below the cell.
+     - serious
+     - The well switches are driven by a VIN-versus-BAT comparator supplied from WELL, with gates referred to
+       WELL and the cross-coupled pair as the unpowered fallback. The cut-off also opens on EN low and on
+       VIN below BAT + 0.1 V.
+     - drain row; collapse bench (the project's row reverse)
+   * - R6
+     - When TRK falls, the end-of-charge reference steps up with the tail before I_OUT follows, so EOC pulses.
+     - minor
+     - The planned reference lag was built and removed: its capacitor loaded the PMOS line and stalled the
+       trickle wake-up (see the failures list). The reference and the fold sources share one line, and the
+       comparator does not pulse when TRK falls.
+     - charge bench phase 2 fails on any EOC pulse from the trickle step on; current bench
+   * - R7
+     - The float budget left out the op-amp's finite gain and took the divider at 4 mV.
+     - minor
+     - The op-amp gives 112.6 dB at tt and 109.4 dB at ss with its output at 4.2 V. Divider units are
+       res_high_po W = 2 um.
+     - the project's row buffer_gain (buffer.gain_db at least 80 dB); float row at ss
+   * - R8
+     - WELL 100 mV below VIN lowers the pass threshold against its diode, +19 % at 2 mA.
+     - minor
+     - The pass diode sits in the pass device's well, and WELL stays within 0.1 mV of VIN while charging.
+     - cc row; the current bench prints well_mv (WELL - VIN)
+   * - R9
+     - The constant-current budget left out the IBIAS source's 1 Gohm and the tanh at 4.0 V.
+     - minor
+     - Both are in the budget. The current bench reads 2.10 mA at 3.1 V and 2.01 mA at 4.0 V at tt, the
+       tanh term being 4 % with the measured slope factor.
+     - cc row at every corner
+   * - C1
+     - A restart (PD pulse or VIN dropout) with the cell in the last 30 mV of constant voltage finds EOC high
+       and the I_T/2 reference selected, so the charge ends at 0.72 mA.
+     - serious
+     - kc_bias raises ARM about 90 us after power-down is released or VIN returns, and the hysteresis units
+       switch in only with EOC and ARM both high. With hysteresis forced on, the wake-up bench at 4.18 V ends
+       at -2.5 uA; as built it resumes at 0.61 mA.
+     - the project's row restart (wakeup.icharge418_ma at least 0.26 mA)
+   * - C2
+     - 100 nA cannot charge the x100 mirror's gates (about 11 pF) to 1.5 V within the 50 us wake-up.
+     - serious
+     - The core's output diode drives the first mirror's gates through an NMOS follower from VIN with a 1 uA
+       bleed. The wake-up bench reads 39 us at tt. Wake-up budget: V_REF settles to 1 mV in 16 us, the core
+       and chain then ramp the charge current to 90 % in about 20 us.
+     - wakeup_time row (a stretch row); the follower is inside the loop bench's charge loop
