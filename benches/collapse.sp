@@ -26,15 +26,15 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 set num_threads=1
 save i(vsns)
 let worst = -1
-* reverse conduction is read as the 10 us average, so the nanosecond gate-charge spikes of a
-* switching edge do not count as current out of the cell
+* reverse conduction is read as the 100 us average (VIN moves 50 mV in that time), so the gate and
+* supply charge that a switching edge draws in a few microseconds does not count as a steady current
 foreach vcell 2.6 3.7 4.2
   alter vocv dc = $vcell
-  tran 10u 22m 0 1u
+  tran 100u 22m 0 1u
   let charge = integ(i(vsns))
   linearize charge
   let n = length(charge)
-  let window = (charge[1,n-1] - charge[0,n-2])/10u
+  let window = (charge[1,n-1] - charge[0,n-2])/100u
   let irev = -vecmin(window)*1e6
   if irev > worst
     let worst = irev

@@ -23,18 +23,11 @@ C {lab_pin.sym} 20 -170 0 1 {name=l2 lab=VDET}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=HGATE}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=BAT}
 T {header, about 2 mV drop at 2 uA} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=MENP L=2 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=BAT}
-C {lab_pin.sym} 220 -170 0 1 {name=l6 lab=HGATE}
-C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=EN}
-C {lab_pin.sym} 220 -200 0 1 {name=l8 lab=BAT}
-T {off while EN sits at VIN, above BAT} 240 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RENP W=0.35 L=21600 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -230 0 1 {name=l5 lab=BAT}
+C {lab_pin.sym} 200 -170 0 1 {name=l6 lab=HGATE}
+C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=VSS}
+T {20 Mohm pull-up: a gate on EN would fight the pull-down while VIN sits below BAT} 240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -200 0 0 {name=MENN L=1 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -26,6 +26,48 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   about 90 us after EOC is enabled, and the hysteresis units switch in only with EOC and ARM both high. The same
   wake-up now resumes at 0.61 mA.
 
+## kc_opamp and kc_rdiv
+
+- **Phase margin 38 deg.** The divider's own capacitance (1.2 pF over 875 kohm) and the OTA's input put a pole
+  near 250 kHz. Fix: a res_high_po nulling resistor puts the compensation zero near that pole (73.9 deg at tt).
+- **15 us of dead time at wake-up.** 100 nA charged a 4 pF NMOS bias gate. Fix: L = 2 um bias units and 0.6 uA
+  into the NMOS diode.
+- **Overshoot of 150 to 350 mV at wake-up.** The load-mirror node drifted toward VIN while the pair slewed.
+  Fix: matched bleed sinks on the pair's drains.
+- **V_REF 4.9 mV high at ff.** Impact-ionization current differed between the pair's devices at 3.6 and 4.1 V
+  VDS. Fix: NMOS cascodes hold both near 2 V.
+- **Multi-finger ratios.** A PMOS of nf = 8 gave 3.5 times its unit, not 8. Fix: bias currents are checked in
+  simulation at every corner rather than taken from finger ratios.
+- **Offset sigma 0.61 mV.** Fix: an 800 um^2 pair and a load of two L = 20 um devices in series (0.54 mV,
+  100 samples at tt).
+
+## kc_chain
+
+- **x100 mirror 9 % off.** A W = 42 um, nf = 100 device is binned on its total width, and W = 4.2 um, nf = 10
+  stopped ngspice. Fix: 100 separate W = 0.42 um units, two deep.
+- **No model bin for the pass device.** 2700 um of width lies past the largest bin (1010 um). Fix: 8 instances of
+  25 fingers of 26 um.
+- **42 uA from the cell into VIN.** The VIN-switch gate held its charge after IB stopped, so WELL followed VIN
+  below BAT. Fix: PMOS diodes from BAT and from VIN on the switch gates.
+- **Chatter at switchover.** The VIN-switch gate also drove the BAT-switch driver and the hysteresis. Fix: a
+  separate rail-to-rail node.
+- **6 uA from the cell for milliseconds at VIN near 0.8 V.** The WELL-supplied level shifter fought a weak
+  NMOS. Fix: a VIN-gated PMOS presets it to the cut-off state.
+- **WELL sagged at cut-off.** Fix: a weaker pass-gate pull-up, larger well switches, and a 2 pF n-well
+  capacitance estimate.
+
+## kc_det
+
+- **Tail at the sink's compliance.** Used directly as the pair's tail, IB would sit at 0.3 to 0.4 V. Fix: IB is
+  mirrored through a PMOS diode into an NMOS tail.
+- **Trips read 13 mV late on the ramp.** The first stage slewed 1.1 V into a 40 um^2 second-stage gate. Fix: the
+  second-stage PMOS at a quarter of that area, same W/L.
+- **TRK could latch low inside the hysteresis band after EN rose.** The second stage's sink came up after its
+  PMOS. Fix: its output is held low until the ready delay ends, and the first stage starts at its balance point.
+- **14.5 uA from the cell while VIN ramped through 0.8 to 2 V** (collapse bench, cell at 4.2 V). The header
+  gate's pull-up was a PMOS gated by EN, which is on whenever EN (at VIN) sits below BAT, so it fought the
+  pull-down. Fix: a 20 Mohm res_high_po pull-up. The detector now draws 2.7 uA from the cell at VIN = 3.5 V.
+
 ## Benches
 
 - **Re-arm read at the bottom of the ramp.** The first falling edge of EOC is the wake-up, so the re-arm point
