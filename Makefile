@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists charge test pytest clean
+.PHONY: all netlists charge test pytest plots clean
 
 all: charge
 
@@ -29,3 +29,7 @@ test: netlists pytest
 
 clean:
 	rm -rf build spec
+
+# doc/charge.png is generated from the tt charge run by doc/plot_charge.py (needs matplotlib)
+plots: charge
+	python3 doc/plot_charge.py build/signoff/kinchg.sim.charge/spec/charge/tt/charge.dat doc/charge.png

@@ -30,7 +30,7 @@ let worst = -1
 * supply charge that a switching edge draws in a few microseconds does not count as a steady current
 foreach vcell 2.6 3.7 4.2
   alter vocv dc = $vcell
-  tran 100u 22m 0 1u
+  tran 100u 22m 0 2u
   let charge = integ(i(vsns))
   linearize charge
   let n = length(charge)

@@ -41,7 +41,7 @@ C {lab_pin.sym} 380 -200 0 0 {name=l11 lab=EN}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=VSS}
 T {header gate pull-down} 440 -260 0 0 0.2 0.2 {}
 T {divider} -200 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RHYS W=1 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RHYS W=1 L=105 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l13 lab=VDET}
 C {lab_pin.sym} 0 230 0 1 {name=l14 lab=DTOP}
 C {lab_pin.sym} -20 200 0 0 {name=l15 lab=VSS}
@@ -58,37 +58,37 @@ C {lab_pin.sym} 220 230 0 1 {name=l17 lab=DTOP}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=TRK}
 C {lab_pin.sym} 220 200 0 1 {name=l19 lab=VDET}
 T {shorts RHYS while TRK is low} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDUM1 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDUM1 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 400 230 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=VSS}
 T {dummy} 440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 1 {name=l23 lab=DTOP}
 C {lab_pin.sym} 600 230 0 1 {name=l24 lab=N1}
 C {lab_pin.sym} 580 200 0 0 {name=l25 lab=VSS}
-T {unit 400 kohm, W 1 um} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R2 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+T {unit 600 kohm, W 1 um: 1.4 uA at 4.2 V} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=R2 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 170 0 1 {name=l26 lab=N1}
 C {lab_pin.sym} 800 230 0 1 {name=l27 lab=N2}
 C {lab_pin.sym} 780 200 0 0 {name=l28 lab=VSS}
 T {unit} 840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=R3 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=R3 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 170 0 1 {name=l29 lab=N2}
 C {lab_pin.sym} 1000 230 0 1 {name=l30 lab=TAP}
 C {lab_pin.sym} 980 200 0 0 {name=l31 lab=VSS}
 T {unit} 1040 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R4 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R4 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l32 lab=TAP}
 C {lab_pin.sym} 1200 230 0 1 {name=l33 lab=N4}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=VSS}
 T {unit} 1240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R5 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R5 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 170 0 1 {name=l35 lab=N4}
 C {lab_pin.sym} 1400 230 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1380 200 0 0 {name=l37 lab=VSS}
 T {unit} 1440 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RDUM2 W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=RDUM2 W=1 L=1845 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1600 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1580 200 0 0 {name=l40 lab=VSS}

@@ -35,7 +35,7 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 | kc_rdiv | 5:2 divider of 7 res_high_po units (W = 2 um, 127 kohm each) with dummies | xschem/kc_rdiv.sch |
 | kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge comparator (I_T/10 to fire, I_T/2 to release) | xschem/kc_core.sch |
 | kc_chain | x100 mirror, cut-off, pass mirror x200 at L = 5 um, well selector | xschem/kc_chain.sch |
-| kc_det | 3 V detector from BAT through a header on EN, 3:2 divider against VBG, TRK high when off | xschem/kc_det.sch |
+| kc_det | 3 V detector from BAT through a header on EN, 3:2 divider of 600 kohm units against VBG, TRK high when off | xschem/kc_det.sch |
 | kc_refbuf, kc_charger, kinchg | the levels above the leaves | spice/ |
 
 ## Pins
@@ -57,7 +57,31 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 Every row of the specification at the typical corner, read from the CI run of `signoff run signoff/kinchg.toml`
 on the schematics (no block is drawn yet). Rows marked pending stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| row | limit | figure at tt | netlist | status |
+|---|---|---|---|---|
+| float: float voltage | 4.175 to 4.225 V | 4.1945 to 4.2089 V (10 samples) | schematic | met at tt, ss, ff |
+| float_ramp: shift when the ramp rate halves | at most 2 mV | 0.93 mV | schematic | met |
+| cc: constant current, cell 3.1 to 4.0 V | 1.7 to 2.3 mA | 1.826 to 2.254 mA (10 samples, 3 cell voltages) | schematic | met at tt, ss, ff |
+| trickle: cell at 2.8 V | 0.15 to 0.25 mA | 0.194 to 0.228 mA (10 samples) | schematic | met at tt, ss, ff |
+| detector: falling trip | 2.94 to 3.06 V | 2.991 to 3.001 V (10 samples) | schematic | met at tt, ss, ff |
+| eoc: end of charge fires at | 0.14 to 0.26 mA | 0.196 to 0.236 mA (10 samples) | schematic | pending: 2 of 30 samples at ff over (up to 0.275 mA) |
+| eoc_off: charge current after end of charge | at most 1 uA | 0 uA (the cell supplies 2.5 uA to the detector) | schematic | met |
+| drain: cell drain at VIN = 0 | at most 2 uA | 0.13 nA | schematic | met |
+| quiescent: VIN minus cell current at 3.7 V | at most 60 uA | 27.9 uA | schematic | met |
+| pd_vin: VIN current with PD high | at most 1 uA | 0.49 nA | schematic | met |
+| pd_cell: cell current with PD high | at most 2 uA | 2 pA | schematic | met |
+| wakeup: settled charge current | 1.7 to 2.3 mA | 2.079 mA | schematic | met |
+| wakeup_time (stretch) | at most 50 us | 39.8 us | schematic | met at tt, ss (44.7 us), ff |
+| buffer_pm: reference buffer | at least 60 deg | 70.3 deg | schematic | met |
+| loop_pm: charge loop | at least 45 deg | 89.8 deg | schematic | met |
+| function_tt: four phases at tt | 4 | 4 | schematic | met |
+| function: four phases | 4 | 4 | schematic | met at tt, ss, ff |
+| model_float: model against transistors | at most 5 mV | not built | model | pending |
+| efficiency (stretch) | at least 72 % | not built | model | pending |
+| rearm (own row): re-arm below float | at least 15 mV | 52.6 mV | schematic | met |
+| reverse (own row): current out of the cell in a VIN collapse | at most 3 uA | REVERSE_TT | schematic | REVERSE_STATUS |
+| buffer_gain (own row): op-amp gain | at least 80 dB | 110.3 dB | schematic | met |
+| restart (own row): charge current after a wake-up at 4.18 V | at least 0.26 mA | 0.614 mA | schematic | met |
 
 ## Building and testing
 

@@ -66,7 +66,10 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   PMOS. Fix: its output is held low until the ready delay ends, and the first stage starts at its balance point.
 - **14.5 uA from the cell while VIN ramped through 0.8 to 2 V** (collapse bench, cell at 4.2 V). The header
   gate's pull-up was a PMOS gated by EN, which is on whenever EN (at VIN) sits below BAT, so it fought the
-  pull-down. Fix: a 20 Mohm res_high_po pull-up. The detector now draws 2.7 uA from the cell at VIN = 3.5 V.
+  pull-down. Fix: a 20 Mohm res_high_po pull-up.
+- **Over its 3 uA budget at ff.** With 400 kohm divider units the detector and the chain took 3.33 uA from the
+  cell at ff while VIN sat at 3.5 V (collapse bench). Fix: 600 kohm units, with the hysteresis resistor scaled to
+  keep its share of the string (2.54 uA at ff).
 
 ## Benches
 
