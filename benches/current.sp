@@ -15,7 +15,7 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 .options method=gear
 .control
 set num_threads=1
-save i(vsns) v(vin) xdut.xcharger.well v(eoc) v(trk)
+save i(vsns) v(vin) xdut.xcharger.well v(eoc)
 tran 0.2u 900u 0 1u
 meas tran i28 avg i(vsns) from=260u to=300u
 meas tran i31 avg i(vsns) from=460u to=500u
@@ -33,7 +33,8 @@ echo "icc_ma = $&icc31"
 echo "icc_ma = $&icc355"
 echo "icc_ma = $&icc40"
 echo "well_mv = $&well_mv"
-meas tran eocmax max v(eoc) from=250u to=900u
-echo "eoc_max_after_wake = $&eocmax"
+* EOC must stay low through the trickle step (TRK falls near 3.04 V)
+meas tran eoc_peak_v max v(eoc) from=250u to=900u
+echo "eoc_peak_v = $&eoc_peak_v"
 .endc
 .end
