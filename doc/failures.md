@@ -21,12 +21,14 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   and shut the fold sources off for hundreds of microseconds, so the pair's drains fell and the cell drew
   -1.8 uA at 2.8 V. Fix: the lag is removed and the reference sits on the line itself. The charge and current
   benches show no EOC pulse when TRK falls.
-- **End of charge 18 % high at ff.** The end-of-charge reference unit ran at 2.75 V VSD against the line
-  diode's 1.1 V, and at 5.5 V and 70 C its impact-ionization and channel-length terms raised I_T/10. The charge
-  current at end of charge averaged 0.254 mA at ff against 0.215 mA at tt, and 2 of 30 samples missed the
-  0.26 mA limit. Fix: a cascode diode under the PMOS line makes PLC, and cascodes on PLC hold the reference units
-  at the line's own VSD. The end-of-charge flip current is now the same at tt and ff within 0.5 % (core alone),
-  and the float bench reads 0.191 mA at ff.
+- **End of charge 18 % high at ff (open).** The end-of-charge reference unit runs at 2.75 V VSD against the
+  line diode's 1.1 V, and at 5.5 V and 70 C its impact-ionization and channel-length terms raise I_T/10. The
+  charge current at end of charge averages 0.254 mA at ff against 0.215 mA at tt, and 2 of 30 samples miss the
+  0.26 mA limit. Attempt 1: a cascode diode under the PMOS line and cascodes on the reference units. The flip
+  current then matched between tt and ff within 0.5 % (core alone) and the float bench read 0.191 mA at ff, but
+  ff sample 6 of the whole run chattered at re-arm (EOC rose again at the instant it fell, 4.140 V) and then
+  charged at 1.5 mA past float. Moving the hysteresis switch to the units' sources did not change that sample.
+  The cascodes were taken out again and the row stays pending.
 - **Restart in the last 30 mV ended the charge.** With the reference at I_T/2 whenever EOC was high, a wake-up
   at 4.18 V left EOC high and the cell at -2.5 uA (wake-up bench, hysteresis forced on). Fix: kc_bias makes ARM
   about 90 us after EOC is enabled, and the hysteresis units switch in only with EOC and ARM both high. The same
