@@ -34,7 +34,13 @@ ac dec 10 1e-7 1e8
 let tl = -1/(1-1/(2*(ac1.i(vprb)*ac2.v(bats)-ac1.v(bats)*ac2.i(vprb))+ac1.v(bats)+ac2.i(vprb)))
 let tmag = mag(tl)
 let tph = 180/pi*cph(tl)
+* a failed measure keeps its old value, so each one starts from a value that cannot pass
+let fc = -1
 meas ac fc when tmag=1 fall=1
+if fc < 0
+  echo "error: the loop gain never falls through unity"
+  quit 1
+end
 meas ac phc find tph at=$&fc
 let pm = 180 + phc
 if pm > 180
@@ -57,7 +63,13 @@ ac dec 10 1e-7 1e8
 let tl = -1/(1-1/(2*(ac3.i(vprb)*ac4.v(bats)-ac3.v(bats)*ac4.i(vprb))+ac3.v(bats)+ac4.i(vprb)))
 let tmag = mag(tl)
 let tph = 180/pi*cph(tl)
+* a failed measure keeps its old value, so each one starts from a value that cannot pass
+let fc = -1
 meas ac fc when tmag=1 fall=1
+if fc < 0
+  echo "error: the loop gain never falls through unity"
+  quit 1
+end
 meas ac phc find tph at=$&fc
 let pm = 180 + phc
 if pm > 180
@@ -80,7 +92,13 @@ ac dec 10 1e-7 1e8
 let tl = -1/(1-1/(2*(ac5.i(vprb)*ac6.v(bats)-ac5.v(bats)*ac6.i(vprb))+ac5.v(bats)+ac6.i(vprb)))
 let tmag = mag(tl)
 let tph = 180/pi*cph(tl)
+* a failed measure keeps its old value, so each one starts from a value that cannot pass
+let fc = -1
 meas ac fc when tmag=1 fall=1
+if fc < 0
+  echo "error: the loop gain never falls through unity"
+  quit 1
+end
 meas ac phc find tph at=$&fc
 let pm = 180 + phc
 if pm > 180
@@ -103,7 +121,13 @@ ac dec 10 1e-7 1e8
 let tl = -1/(1-1/(2*(ac7.i(vprb)*ac8.v(bats)-ac7.v(bats)*ac8.i(vprb))+ac7.v(bats)+ac8.i(vprb)))
 let tmag = mag(tl)
 let tph = 180/pi*cph(tl)
+* a failed measure keeps its old value, so each one starts from a value that cannot pass
+let fc = -1
 meas ac fc when tmag=1 fall=1
+if fc < 0
+  echo "error: the loop gain never falls through unity"
+  quit 1
+end
 meas ac phc find tph at=$&fc
 let pm = 180 + phc
 if pm > 180
