@@ -1,5 +1,7 @@
 * pin drives and loads with VIN present: VBG, IBIAS and CHEN through real source impedances
-vvin vin 0 {vdd}
+* VIN stays at the corner's supply unless a bench lowers vsag for a 40 us sag from 200 us
+.param vsag={vdd}
+vvin vin 0 pwl(0 {vdd} 200u {vdd} 210u {vsag} 250u {vsag} 260u {vdd})
 vbg0 vbg0 0 1.2
 rbg vbg0 vbg 10k
 cbg vbg 0 1p

@@ -1,4 +1,4 @@
-kinchg wake-up from PD falling, cell at 3.7 V and in the last 30 mV of constant voltage
+kinchg wake-up from PD falling at three cell voltages, and restarts in the last 30 mV of constant voltage
 .param vdd=5.0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
@@ -17,32 +17,67 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 .control
 set num_threads=1
 save i(vsns) v(eoc) v(trk)
-tran 0.1u 250u 0 0.2u
-meas tran ifinal avg i(vsns) from=230u to=250u
-let lo = 0.9*ifinal
-let hi = 1.1*ifinal
-meas tran t90 when i(vsns)=lo rise=last
-meas tran imax max i(vsns) from=10u to=250u
-let t_wake = t90
-* overshoot past 10 % counts until the current falls back inside the band
-if imax > hi
-  meas tran t110 when i(vsns)=hi fall=last
-  if t110 > t90
-    let t_wake = t110
+
+* each wake-up is timed to within 10 % of its own final current, and the slowest is the figure
+set twake = 0
+foreach vcell 3.7 2.8 4.1
+  alter vocv dc = $vcell
+  tran 0.1u 250u 0 0.2u
+  meas tran ifinal avg i(vsns) from=230u to=250u
+  let lo = 0.9*ifinal
+  let hi = 1.1*ifinal
+  meas tran t90 when i(vsns)=lo rise=last
+  meas tran imax max i(vsns) from=10u to=250u
+  let t_case = t90
+  * overshoot past 10 % counts until the current falls back inside the band
+  if imax > hi
+    meas tran t110 when i(vsns)=hi fall=last
+    if t110 > t90
+      let t_case = t110
+    end
+  end
+  let t_case_us = (t_case-10u)*1e6
+  let i_case_ma = ifinal*1000
+  echo "wake at $vcell V: $&i_case_ma mA after $&t_case_us us"
+  if t_case_us > $twake
+    set twake = "$&t_case_us"
+  end
+  if $vcell = 3.7
+    set icharge = "$&i_case_ma"
   end
 end
-let icharge_ma = ifinal*1000
-let t_wake_us = (t_wake-10u)*1e6
-echo "icharge_ma = $&icharge_ma"
-echo "t_wake_us = $&t_wake_us"
-destroy all
+echo "icharge_ma = $icharge"
+echo "t_wake_us = $twake"
 
-* a restart at 4.18 V must resume charging: the end-of-charge comparator keeps its I_T/10
-* reference until the wake-up has settled, though EOC starts high
+* restarts near float must resume charging: a wake-up at 4.18 V, and at 4.18 V a VIN sag to 4.0 V for
+* 40 us with PD low, which the UVLO turns into a fresh wake-up
 alter vocv dc = 4.18
-tran 0.1u 250u 0 0.2u
-meas tran i418 avg i(vsns) from=230u to=250u
-let icharge418_ma = i418*1000
+tran 0.1u 300u 0 0.2u
+meas tran iwake418 avg i(vsns) from=280u to=300u
+let iwake418_ma = iwake418*1000
+set iwake = "$&iwake418_ma"
+alterparam vsag = 4.0
+reset
+alter vocv dc = 4.18
+tran 0.1u 450u 0 0.2u
+meas tran ibefore avg i(vsns) from=180u to=200u
+meas tran isag418 avg i(vsns) from=430u to=450u
+let ibefore_ma = ibefore*1000
+echo "sag at 4.18 V: $&ibefore_ma mA before the sag"
+let icharge418_ma = isag418*1000
+echo "wake at 4.18 V: $iwake mA, after the sag $&icharge418_ma mA"
+if $iwake < icharge418_ma
+  let icharge418_ma = $iwake
+end
 echo "icharge418_ma = $&icharge418_ma"
+
+* 5 mV below float the output current starts from 0.15 I_T, so node O takes longest here
+alterparam vsag = {vdd}
+reset
+alter vocv dc = 4.195
+tran 0.1u 400u 0 0.2u
+meas tran i4195 avg i(vsns) from=380u to=400u
+let icharge4195_ma = i4195*1000
+echo "icharge4195_ma = $&icharge4195_ma"
 .endc
 .end
