@@ -304,11 +304,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CC model=cap_mim_m3_1 W=47.5 
 C {lab_pin.sym} 0 1170 0 1 {name=l97 lab=N1}
 C {lab_pin.sym} 0 1230 0 1 {name=l98 lab=NZ}
 T {Miller capacitor, 4.5 pF} 60 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RZ W=1 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RZ W=1 L=480 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1170 0 1 {name=l99 lab=NZ}
 C {lab_pin.sym} 300 1230 0 1 {name=l100 lab=OUT}
 C {lab_pin.sym} 280 1200 0 0 {name=l101 lab=VSS}
-T {nulling resistor, 200 kohm: LHP zero near the divider tap pole} 360 1140 0 0 0.2 0.2 {}
+T {nulling resistor, 156 kohm: LHP zero near the divider tap pole; 195 kohm left 59.7 deg at ss, 0 C, 5.5 V} 360 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1200 0 0 {name=MI1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
