@@ -21,18 +21,63 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   and shut the fold sources off for hundreds of microseconds, so the pair's drains fell and the cell drew
   -1.8 uA at 2.8 V. Fix: the lag is removed and the reference sits on the line itself. The charge and current
   benches show no EOC pulse when TRK falls.
-- **End of charge 18 % high at ff (open).** The end-of-charge reference unit runs at 2.75 V VSD against the
-  line diode's 1.1 V, and at 5.5 V and 70 C its impact-ionization and channel-length terms raise I_T/10. The
-  charge current at end of charge averages 0.254 mA at ff against 0.215 mA at tt, and 2 of 30 samples miss the
-  0.26 mA limit. Attempt 1: a cascode diode under the PMOS line and cascodes on the reference units. The flip
-  current then matched between tt and ff within 0.5 % (core alone) and the float bench read 0.191 mA at ff, but
-  ff sample 6 of the whole run chattered at re-arm (EOC rose again at the instant it fell, 4.140 V) and then
-  charged at 1.5 mA past float. Moving the hysteresis switch to the units' sources did not change that sample.
-  The cascodes were taken out again and the row stays pending.
+- **End of charge 18 % high at ff.** The end-of-charge reference unit ran at 2.75 V VSD against the line diode's
+  1.1 V, and at 5.5 V and 70 C the charge current at end of charge averaged 0.254 mA against 0.215 mA at tt, with
+  2 of 30 samples over the 0.26 mA limit. Attempt 1 (a cascode diode under the PMOS line and cascodes on the
+  reference units) matched the flip current between tt and ff within 0.5 % (core alone), but one ff sample of the
+  whole run seemed to chatter at re-arm and then charge at 1.5 mA past float, so it was taken out. The entry
+  below explains that sample. The row is now met by three changes made for other reasons, whose shares were not
+  separated: the cascoded bias input (I_T had read 5 % high at high VIN), the Schmitt first stage (Q now decides
+  at its upper threshold, about VIN - 2 V, so the reference's lower device sees 2.0 V instead of 2.75 V at ff)
+  and the PMOS line units in series pairs. The float bench with 30 samples at ff reads 0.184 to 0.227 mA,
+  mean 0.204 mA (schematic, before the series pairs).
+- **Attempt 1's chatter at re-arm, and its "1.5 mA past float".** At re-arm, Q crosses the first inverter's
+  threshold with about 1 nA of net current (57.2 nA in the copy against 10.1 + 46.1 nA of reference, ff sample 6
+  of attempt 1). The hysteresis switch XMRS adds no positive feedback until HYSB reaches about 0.9 V, and when it
+  turns off its gate edge pushes charge back into Q, against the switch-off. Resolved with 0.5 ns breakpoints, Q
+  rises 6.2 mV and EOC stalls at 2.345 V before it carries on down. In the sign-off run (reltol 1e-4) one 19 ns
+  step took HYSB from 0.53 to 1.22 V while XMRS was still on, EOC stood above VIN/2 again for 116 ns at 4.1396 V,
+  and the float bench, which counted edges with rise=2, took that glitch for the second end of charge. Its
+  float (4.1396 V), end-of-charge current (-2.2 uA) and off current (1.513 mA, the ordinary top-up at the bottom
+  of the ramp, with EOC low) all came from the wrong edge. Measured on the right edge, the second end of charge
+  was at 4.2035 V and 0.181 mA, and the cell drew -2.27 uA afterwards up to 4.26 V, so nothing charged past
+  float. The glitch depends on where the time steps fall: it goes with reltol 1e-5 or 0.5 ns breakpoints, and a
+  1.5 fF capacitor from EOC to Q cancels the kick. Fix: a Schmitt first stage on Q (below), and a float bench
+  that finds its edges by time window and prints the number of EOC edges (own row eoc_edges, exactly 3).
+- **Chatter at re-arm with the latched ARM (5 of 30 ff samples).** With ARM latched and the steal on UP, the
+  same kick turned into a full extra EOC edge at re-arm in 5 of 30 ff samples of the float bench at reltol 1e-5
+  (float read 4.130 to 4.157 V, the re-arm voltage). Fix: the first stage on Q is a Schmitt trigger about 0.5 V
+  either side, so QB snaps and the switch edge arrives when Q is already far from either threshold. The same 30
+  ff samples then read float 4.1967 to 4.2151 V with exactly 3 edges each.
+- **ARM latch flipped by the solver.** At reltol 1e-4 with the wake-up bench's 0.2 us maximum step, the ARM latch
+  jumped to its other state in one accepted step while EOC was still high (the latch's other state is
+  self-consistent with the hysteresis on), and a wake-up at 4.18 V then sat at -2 uA. Steps of 0.05 us or
+  reltol 1e-5 give one clean fall of EOC and 0.59 mA. Fix: every bench runs at reltol 1e-5 (about 1.5 times the
+  run time).
+- **Trickle wake-up overshoot.** Charging node O on the full tail and switching the steal on at EOC's first fall
+  let O overshoot for the comparator's 3 us, so the trickle current peaked at 0.41 mA and the charge bench failed
+  its trickle phase. Switching the steal on a tenfold copy of the output diode against I_T (UP) cut the delay,
+  but then CG, held by a 100 nA bleed in trickle, slewed down at 9 mV/us and the current dipped to 0.11 mA.
+  Fix: UP for the steal, and the follower bleed biased from an IB copy that the steal does not touch.
+- **Wake-up 17 us slower with the bias units in series.** Two series units raise VGS and double the gate area, so
+  100 nA took 17 us to charge the IBIAS line and 13 us for the core's tail line. Fix: 0.3 pF from PDB to IBIAS
+  and 0.13 pF from EN to the tail line, and the bleed device cut from 336 to 84 um^2. Wake-up at 3.7 V went from
+  51 to 33 us (tt).
+- **1.38 uA from VIN in power-down.** With the UVLO comparator's tail off, its output node floated to mid-rail and
+  the buffer after it drew crowbar current. Fix: PD pulls the comparator output low.
+- **Core offset 3 times its budget.** The core alone fires EOC at 3.1 mV sigma (30 samples, tt), against the
+  3.0 mV (3 sigma) that the float budget gives the OTA. The fold sources dominated: turning their mismatch off
+  drops trickle sigma from 5.65 % to 3.43 % (ff, 30 samples). Attempt 1: every PMOS line unit (line, fold
+  sources, references) as two devices in series, sigma 3.1 to 1.69 mV. Attempt 2: the stacked diode under the
+  fold cascode made W=8, so NA sits within 0.1 V of O and the fold cascodes' impact-ionization currents (3.34 nA
+  on the O side against 0.71 nA, ff) nearly cancel; the ff mean offset went from 4.0 to 3.6 mV. Attempt 3: the
+  pair at L = 8 um, sigma 1.69 to 1.60 mV only, so it was taken back to L = 4 um. The row core_offset stays
+  pending (see signoff/pending for the best figure).
 - **Restart in the last 30 mV ended the charge.** With the reference at I_T/2 whenever EOC was high, a wake-up
-  at 4.18 V left EOC high and the cell at -2.5 uA (wake-up bench, hysteresis forced on). Fix: kc_bias makes ARM
-  about 90 us after EOC is enabled, and the hysteresis units switch in only with EOC and ARM both high. The same
-  wake-up now resumes at 0.61 mA.
+  at 4.18 V left EOC high and the cell at -2.5 uA (wake-up bench, hysteresis forced on). Fix in the first cut:
+  kc_bias made ARM about 90 us after EOC was enabled, and the hysteresis units switched in only with EOC and ARM
+  both high. That timer raced node O near float and was not cleared by a VIN sag, so ARM is now a latch in the
+  core, set by the first fall of EOC and cleared by EN (design review R10 and R11).
 
 ## kc_opamp and kc_rdiv
 
