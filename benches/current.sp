@@ -33,6 +33,23 @@ echo "icc_ma = $&icc31"
 echo "icc_ma = $&icc355"
 echo "icc_ma = $&icc40"
 echo "well_mv = $&well_mv"
+* the 3 sigma rows need one value a sample: the lowest and highest of the three cell voltages
+let icc_min_ma = icc31
+if icc355 < icc_min_ma
+  let icc_min_ma = icc355
+end
+if icc40 < icc_min_ma
+  let icc_min_ma = icc40
+end
+let icc_max_ma = icc31
+if icc355 > icc_max_ma
+  let icc_max_ma = icc355
+end
+if icc40 > icc_max_ma
+  let icc_max_ma = icc40
+end
+echo "icc_min_ma = $&icc_min_ma"
+echo "icc_max_ma = $&icc_max_ma"
 * EOC must stay low through the trickle step (TRK falls near 3.04 V)
 meas tran eoc_peak_v max v(eoc) from=250u to=900u
 echo "eoc_peak_v = $&eoc_peak_v"

@@ -91,3 +91,55 @@ come from the schematics at the typical corner.
        bleed. The wake-up bench reads 39 us at tt. Wake-up budget: V_REF settles to 1 mV in 16 us, the core
        and chain then ramp the charge current to 90 % in about 20 us.
      - wakeup_time row (a stretch row); the follower is inside the loop bench's charge loop
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as netlists and waveforms and run at single corners, with 30 fixed-seed values per
+corner from its sign-off run. The fixes changed the wake-up sequence, so the new sequence was read once more by a
+reviewer who had no part in it, given only the specification and the change (table below this one). Figures name
+the bench and come from the schematics unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - #
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R10
+     - A VIN sag to 4.0 V for 40 us with PD low and the cell at 4.18 V let V_REF fall below the cell while ARM
+       stayed high, so EOC latched on the I_T/2 reference and the charge ended at 0.6 mA.
+     - serious
+     - kc_bias has a UVLO: VIN divided by 11:3 against VBG, 4.44 V rising and 4.40 V falling. EN is high only
+       with PD low and VIN above the trip, and ARM is cleared by EN, so a sag is a fresh wake-up. The wake-up
+       bench reads 0.59 mA after the sag at tt, 0.60 at ss and 0.57 at ff.
+     - the project's row restart (wakeup.icharge418_ma, the smaller of the wake-up and the sag case)
+   * - R11
+     - Node O charges on I_OUT alone, so near float EOC fell after the fixed 90 us ARM timer or never.
+     - serious
+     - ARM is a latch in the core, set by the first fall of EOC after EN and cleared by EN low, so there is
+       nothing to race. The latch nodes carry 0.1 pF each, because ngspice otherwise flipped the latch within
+       one step at the first fall of EOC (see the failures list). A wake-up at 4.195 V reads 0.31 mA (tt).
+     - the project's rows restart and restart_near (wakeup.icharge4195_ma at least 0.14 mA)
+   * - R12
+     - Trickle wake-up took 141 to 196 us against the 50 us stretch target.
+     - stretch
+     - Not fixed. A full-tail start-up with the steal switched in by a start-up detector reached 45 to 67 us,
+       but node O and CG overshot and the trickle current peaked at 0.32 to 0.39 mA at ff, failing the charge
+       bench's trickle phase, so it was taken out. Trickle wake-up reads 139 to 191 us. The bias kicks
+       (IBIAS and the tail line) bring the 3.7 V wake-up to 34 to 44 us.
+     - wake-up bench at 2.8, 3.7 and 4.1 V, the worst printed as wakeup.t_wake_us (stretch row wakeup_time,
+       listed in signoff/pending)
+   * - R13
+     - Three 1:1 mirrors of single W=0.84 L=20 units set I_T, so the current rows passed ten samples by about
+       2 sigma.
+     - serious
+     - Bias, tail-line, bottom-mirror and PMOS-line units are two devices in series (W/L halved, area
+       doubled), the core's bias input is a stacked diode with cascodes (I_T had read 5 % high at high VIN),
+       and one steal unit is W = 1.0 um to centre trickle. With mismatch turned off group by group (30 samples,
+       ff), the fold sources had given 4.5 % of the 5.65 % trickle sigma and the steal ratio 3.6 %.
+     - the project's rows cc_min_3sigma, cc_max_3sigma, trickle_3sigma, eoc_3sigma and float_3sigma (30
+       samples, mean and 3 sigma, every corner)
