@@ -143,3 +143,13 @@ the bench and come from the schematics unless marked.
        ff), the fold sources had given 4.5 % of the 5.65 % trickle sigma and the steal ratio 3.6 %.
      - the project's rows cc_min_3sigma, cc_max_3sigma, trickle_3sigma, eoc_3sigma and float_3sigma (30
        samples, mean and 3 sigma, every corner)
+
+Review of the new sequence
+--------------------------
+
+The UVLO, the ARM latch and the full-tail start-up (as in commit eb3f8c7) were given, with the specification
+only, to a reviewer who had no part in them, to hunt races, stuck states and budget misses with failing cases.
+Its report had not come back when this version was submitted, so no finding of it is in this table yet, and the
+start-up detector that it was asked about has since been taken out (see R12). The cases found while building are
+in the failures list: the ARM latch flipped by the solver at the first fall of EOC, chatter at re-arm at ff, and
+the trickle overshoot of the full-tail start-up.

@@ -20,8 +20,8 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
  IBIAS ──► kc_bias    │  kc_refbuf       │  kc_core                     │  kc_chain
  PD    ──►  IBIAS     │  kc_opamp +      │  OTA, 11:9 pair in weak      │  x100 mirror ─► x200 pass PMOS ──► BAT
  CHEN  ──►  mirror,   │  kc_rdiv 5:2     │  inversion, trickle steal,   │  cut-off (EOC, CHG, EN,
-            EN, CHG,  │  V_REF = 4.2 V ──┼─► end-of-charge comparator ──┼─ VIN < BAT + 0.1 V)
-            ARM timer │                  │  output diode + follower CG ─┼─► well selector: WELL = max(VIN, BAT)
+ VBG   ──►  UVLO, EN, │  V_REF = 4.2 V ──┼─► end-of-charge comparator, ┼─ VIN < BAT + 0.1 V)
+            CHG       │                  │  ARM latch, output diode ────┼─► well selector: WELL = max(VIN, BAT)
       │               │                  │      ▲ BATS          │ EOC ──┼──► EOC pin
       │               │                  │      │               │       │
       │      kc_det (supplied from BAT, on only with EN): BAT * 0.4 against VBG ──► TRK ──► steal pair, TRK pin
@@ -30,10 +30,10 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 
 | cell | contents | entered as |
 |---|---|---|
-| kc_bias | IBIAS diode and one 100 nA copy to every block, PD and CHEN inputs, EN, ARM timer (about 90 us after wake-up) | xschem/kc_bias.sch |
+| kc_bias | IBIAS diode and one 100 nA copy to every block, PD and CHEN inputs, UVLO (VIN against VBG, 4.44 V rising, 4.40 V falling), EN = PD low and VIN above the UVLO trip | xschem/kc_bias.sch |
 | kc_opamp | two-stage Miller op-amp, NMOS pair at 1.2 V, output to VIN - 0.2 V, off with its output at VSS in power-down | xschem/kc_opamp.sch |
 | kc_rdiv | 5:2 divider of 7 res_high_po units (W = 2 um, 127 kohm each) with dummies | xschem/kc_rdiv.sch |
-| kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge comparator (I_T/10 to fire, I_T/2 to release) | xschem/kc_core.sch |
+| kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge comparator with a Schmitt first stage (I_T/10 to fire, I_T/2 to release once ARM is set), ARM latch (set by the first fall of EOC after EN, cleared by EN) | xschem/kc_core.sch, drawn by layout/kc_core.tcl |
 | kc_chain | x100 mirror, cut-off, pass mirror x200 at L = 5 um, well selector | xschem/kc_chain.sch |
 | kc_det | 3 V detector from BAT through a header on EN, 3:2 divider of 600 kohm units against VBG, TRK high when off | xschem/kc_det.sch |
 | kc_refbuf, kc_charger, kinchg | the levels above the leaves | spice/ |
@@ -54,47 +54,100 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 
 ## Results
 
-Every row at the typical corner, read from the whole `signoff run signoff/kinchg.toml` that `.ci/run` made on a
-clean clone of this version (spec/values.csv of that run), on the schematics. No block is drawn yet. Rows marked
-pending stand in `signoff/pending` with their reasons. Sampled rows give the range over their 10 fixed-seed
-samples.
+Figures come from the whole `signoff run signoff/kinchg.toml` that `.ci/run` made on a clean clone of commit
+b3e4784 on 2026-12-23 (spec/values.csv of that run), on the schematics of every block, kc_core included (the
+extracted core is discussed under Layout). Sampled rows give the range over their 10 fixed-seed samples, and the
+3 sigma rows the mean and sigma of 30. Rows marked pending stand in `signoff/pending` with their reasons. That
+run ended in SIGNOFF FAIL on two rows that it could not measure (loop_pm at ss, reverse at ff), which are now
+listed there.
 
-| row | limit | figure at tt | netlist | status |
+| row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| float: float voltage | 4.175 to 4.225 V | 4.1946 to 4.2089 V (10 samples) | schematic | met at tt, ss, ff |
-| float_ramp: shift when the ramp rate halves | at most 2 mV | 0.91 mV | schematic | met |
-| cc: constant current, cell 3.1 to 4.0 V | 1.7 to 2.3 mA | 1.827 to 2.254 mA (10 samples, 3 cell voltages) | schematic | met at tt, ss, ff |
-| trickle: cell at 2.8 V | 0.15 to 0.25 mA | 0.195 to 0.228 mA (10 samples) | schematic | met at tt, ss, ff |
-| detector: falling trip | 2.94 to 3.06 V | 2.991 to 3.001 V (10 samples) | schematic | met at tt, ss, ff |
-| eoc: end of charge fires at | 0.14 to 0.26 mA | 0.197 to 0.237 mA (10 samples) | schematic | pending: ff reads 0.235 to 0.276 mA, 2 of its 10 samples over |
-| eoc_off: charge current after end of charge | at most 1 uA | 0 uA (the cell supplies 2.5 uA to the detector) | schematic | met |
-| drain: cell drain at VIN = 0 | at most 2 uA | 0.13 nA | schematic | met |
-| quiescent: VIN minus cell current at 3.7 V | at most 60 uA | 27.2 uA | schematic | met |
-| pd_vin: VIN current with PD high | at most 1 uA | 0.49 nA | schematic | met |
-| pd_cell: cell current with PD high | at most 2 uA | 2 pA | schematic | met |
-| wakeup: settled charge current | 1.7 to 2.3 mA | 2.080 mA | schematic | met |
-| wakeup_time (stretch) | at most 50 us | 39.8 us | schematic | met at tt, ss (44.7 us), ff (36.0 us) |
-| buffer_pm: reference buffer | at least 60 deg | 70.3 deg | schematic | met |
-| loop_pm: charge loop | at least 45 deg | 89.8 deg | schematic | met |
-| function_tt: four phases at tt | 4 | 4 | schematic | met |
-| function: four phases | 4 | 4 | schematic | met at tt, ss, ff |
-| model_float: model against transistors | at most 5 mV | not built | model | pending |
-| efficiency (stretch) | at least 72 % | not built | model | pending |
-| rearm (own row): re-arm below float | at least 15 mV | 52.6 mV | schematic | met |
-| reverse (own row): current out of the cell in a VIN collapse | at most 3 uA | 2.34 uA | schematic | met at tt, ss, ff (2.54 uA) |
-| buffer_gain (own row): op-amp gain | at least 80 dB | 110.3 dB | schematic | met |
-| restart (own row): charge current after a wake-up at 4.18 V | at least 0.26 mA | 0.615 mA | schematic | met |
+| float | 4.175 to 4.225 V | 4.201 to 4.210 V | 4.201 to 4.209 V | 4.204 to 4.213 V |
+| float_3sigma (own) | 4.175 to 4.225 V | mean 4.2035 V, sigma 2.8 mV | 4.2030 V, 2.7 mV | 4.2060 V, 3.0 mV |
+| float_ramp | at most 2 mV | 0.99 mV | 0.91 mV | 0.57 mV |
+| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.880 to 2.165 mA | 1.864 to 2.145 mA | 1.865 to 2.167 mA |
+| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.942, sigma 0.056 mA | 1.928, 0.056 mA | 1.925, 0.053 mA |
+| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 2.023, sigma 0.057 mA | 2.001, 0.058 mA | 2.033, 0.055 mA |
+| trickle | 0.15 to 0.25 mA | 0.191 to 0.227 mA | 0.187 to 0.223 mA | 0.195 to 0.229 mA |
+| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.2057, sigma 0.0112 mA | 0.2021, 0.0113 mA | 0.2093, 0.0108 mA |
+| detector | 2.94 to 3.06 V | 2.990 to 2.998 V | 2.990 to 2.998 V | 2.989 to 2.999 V |
+| eoc | 0.14 to 0.26 mA | 0.168 to 0.203 mA | 0.160 to 0.196 mA | 0.182 to 0.218 mA |
+| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1834, sigma 0.0085 mA | 0.1767, 0.0084 mA | 0.1982, 0.0083 mA |
+| eoc_off | at most 1 uA | 0 uA | 0 uA | 0 uA |
+| eoc_edges (own) | exactly 3 | 3 in every sample | 3 | 3 |
+| drain | at most 2 uA | 0.13 nA | 0.12 nA | 0.35 nA |
+| quiescent | at most 60 uA at tt | 29.4 uA | | |
+| pd_vin | at most 1 uA | 0.63 nA | 0.47 nA | 2.3 nA |
+| pd_cell | at most 2 uA | 2 pA | 9 pA | 11 pA |
+| wakeup | 1.7 to 2.3 mA | 1.977 mA | 1.951 mA | 1.990 mA |
+| wakeup_time (stretch) | at most 50 us | 175 us, pending | 186 us | 138 us |
+| buffer_pm | at least 60 deg | 74.5 deg | 70.4 deg | 78.7 deg |
+| loop_pm | at least 45 deg | 89.8 deg | pending: not measured | 89.8 deg |
+| function_tt, function | 4 phases | 4 | 4 | 4 |
+| rearm (own) | at least 15 mV | 51.0 mV | 45.4 mV | 71.1 mV |
+| reverse (own) | at most 3 uA | 2.05 uA | 1.88 uA | pending: not finished |
+| buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
+| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.574 mA |
+| restart_near (own, 4.195 V) | at least 0.14 mA | 0.309 mA | 0.303 mA | 0.338 mA |
+| model_float, efficiency | | not built, pending | | |
+
+Every current row holds its mean and 3 sigma inside the limits at every corner. The tightest margins are
+constant current at ss (mean minus 3 sigma 1.759 mA against 1.7 mA, 3.5 %), trickle at ff (mean plus 3 sigma
+0.2416 mA against 0.25 mA, 3.4 %) and end of charge at ss (0.1516 mA against 0.14 mA). Float is centred 3 to
+6 mV high with a sigma of about 3 mV. In the float bench's 90 runs of that CI run, one (ss sample 28, outside the
+10 that eoc_edges judges) counted 5 EOC edges, so the comparator still chatters rarely at re-arm.
+
+On kc_core alone (signoff/kinchg_core.toml, extracted), the row core_offset is pending: the core fires EOC 0.9
+to 8.7 mV above V_REF at ff (sigma 1.7 mV) against a 5.7 mV share of the float budget.
+
+## Wake-up, UVLO and end of charge
+
+EN is high only with PD low and VIN above the UVLO trip (4.44 V rising, 4.40 V falling), so a VIN sag below
+4.40 V powers the charger down like PD and its return is an ordinary wake-up. At wake-up V_REF slews up from 0 V
+while EOC is held high, the detector decides TRK, and node O charges once V_REF passes the cell. EOC falls when
+the OTA output exceeds I_T/10, and that first fall sets ARM. Only with ARM set does EOC high switch the
+reference to I_T/2, so a restart near float (a wake-up or a sag at 4.18 V) resumes charging, and after a real
+end of charge EOC falls again only about 50 mV lower. The first stage of the comparator is a Schmitt trigger,
+because Q decides on about 1 nA of net current and the hysteresis switch couples a few millivolts back into it.
+
+## Layout
+
+kc_core is drawn by `layout/kc_core.tcl`, a Magic script that places the kit's devices from a device table and
+wires them on one met2 track per net beside each row, with met3 spines between rows and the ports labelled on
+met3. The 11:9 pair is a two-row array with dummies at every row end (centroids 0.6 um apart in x and 0.9 um in
+y, because 11 and 9 are both odd). The PMOS line, fold-source and reference units form one 3 x 15 array of
+series pairs turned about its centre, with R1 in the middle, and the tail-line units are interdigitated with the
+steal and tail units. The cell is about 79 um x 221 um, 17 462 um^2 (signoff's kc_core.area_um2, 87 % of the 20 000 um^2 core budget), with zero
+errors in Magic's full rules and the kit's KLayout deck and an LVS match (`signoff run signoff/kinchg_core.toml`).
+
+![kc_core layout](doc/kc_core.png)
+
+The plot is `build/layout/kc_core.gds` drawn by `layout/png.py` (`make plots`). signoff/kinchg_core.toml holds
+the drawn core with one row of its own, core_offset, on the extracted netlist, and the planted layout fault
+`tests/faults/kc_core_pair_unit.patch` (one BATS-side pair unit wired to REF), which LVS catches. The locked
+rows in signoff/kinchg.toml still simulate the schematic of kc_core: on the extracted netlist the comparator
+node Q carries 53 fF of wiring against the 5 fF that was estimated, and the rows named in signoff/pending
+under extracted_core miss there.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench, with the float and charge benches, once at four more corners
+(ss at 0 C and 5.5 V, ff at 70 C and 4.5 V, and each transistor corner with the other passives), outside CI.
+The results are in doc/crossings.md. Two crossings miss a row and stand in signoff/pending.
 
 ## Building and testing
 
-The project needs the machine's `xschem`, `ngspice`, the sky130A kit under `PDK_ROOT` and `signoff`, the
-sign-off command. `signoff` judges every row; the project writes no check of its own for what it checks. Only
+The project needs the machine's `xschem`, `ngspice`, `magic`, `netgen`, `klayout`, the sky130A kit under
+`PDK_ROOT` and `signoff`, the sign-off command. `signoff` judges every row; the project writes no check of its own for what it checks. Only
 SIGNOFF PASS on the last line of `signoff run` is signed off. While rows stand in `signoff/pending`, the run ends
 in SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics and runs the charge bench at tt, printing its phases and figures |
+| `make` | netlists the schematics, draws the core and runs the charge bench at tt, printing its phases and figures |
+| `make layout` | draws kc_core with Magic into build/layout (kc_core.mag with its device cells, and kc_core.gds) |
+| `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
 | `make test` | the pytest of the phase counter, then `signoff run` on each configuration in `signoff/`, whole |
 | `signoff sim signoff/kinchg.toml BENCH --corner tt` | one bench at one corner while designing |
 | `.ci/run` | installs what the build uses, runs `make test` with an empty HOME and prints `signoff/pending` |
@@ -106,8 +159,9 @@ takes a 1 uF cell from 2.8 V through all four phases and `benches/phases.py` cou
 
 ![charge bench at tt](doc/charge.png)
 
-The plot is the tt charge run on the schematics (`make plots`, generated by `doc/plot_charge.py`). Trickle
-starts about 170 us after PD falls, because the bias of a 10 nA tail is slow to settle.
+The plot is the tt charge run on the schematics of the first cut (`make plots`, generated by
+`doc/plot_charge.py`), not yet made again for this version. Trickle starts about 170 us after PD falls, because
+node O charges on the 10 nA trickle tail.
 
 Design failures met on the way are in `doc/failures.md`, and the review of the plan is in
 `doc/design_review.rst`.

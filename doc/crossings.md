@@ -36,93 +36,53 @@ temperature and VIN of their transistor corner and swap only the passives. The c
 
     make crossings
 
-The target netlists the schematics and then calls `signoff sim` once per crossing corner with all eight benches,
-`--samples 0 -j 2` and its own output folder `build/crossings/CORNER`. What each call prints goes to
-`build/crossings/CORNER.log` and its exit code to `CORNER.rc`. `crossings/collect.py` then gathers the figures
-and the row verdicts that signoff printed into `build/crossings/summary.txt`, which ends with the missed rows.
-On two cores the target takes about 2.5 minutes.
+The target netlists the schematics, draws the core, and calls `signoff sim` once per crossing corner with all
+eight benches, `--samples 0 -j 2` and its own output folder `build/crossings/CORNER`. What each call prints is
+kept in `build/crossings/CORNER.log`. Every corner runs, and the target fails if any call missed a row or could
+not run, so a miss shows as a failed target and is written down here.
 
-A missed row is a result and not a failure of the target, which exits 0 and lists the row in the summary. The
-target fails when a run can't be read, for example a missing log, an ngspice error, a row that signoff could not
-measure, a bench that printed nothing, a line the collector does not recognise, or an exit code that the printed
-verdicts do not explain.
-
-A few things about `signoff sim` are worth knowing here:
-
-- `--corner` replaces each row's own corner list, so rows such as float, which name tt, ss and ff, run at the
-  crossing. This also runs function_tt (a tt-only row) at the crossings, on the same figure as function.
-- `--samples 0` leaves out every row that draws mismatch samples. The bench still prints its figures, but signoff
-  gives those rows no verdict. The configuration therefore adds nominal copies of these rows with the locked
-  limits and no samples (float_nominal, eoc_nominal, cc_nominal, trickle_nominal, detector_nominal). Their
-  limits are copies and must be changed by hand if the locked file ever changes.
-- One call judges a row over all its runs and reports the worst, which is why each crossing gets its own call.
+`--corner` replaces each row's own corner list, so rows such as float, which name tt, ss and ff, run at the
+crossing (function_tt too). `--samples 0` leaves out every row that draws mismatch samples, so the configuration
+adds nominal copies of those rows with the locked limits (float_nominal, eoc_nominal, cc_nominal,
+trickle_nominal, detector_nominal). Their limits are copies and must follow the locked file. eoc_edges has no
+nominal copy, so its figure is given below without a verdict.
 
 ## Results
 
-The figures below come from `make crossings` run on 2026-12-23 at 01:04 UTC on the schematic netlists of commit
-cde7913. The run was made in a clean clone of that commit with the crossing files added, because the working
-tree held other uncommitted design edits at the time. Each entry gives signoff's figure and verdict. Where a
-bench prints several values for one row, the range is given (current prints icc_ma at 3.1, 3.55 and 4.0 V).
-wakeup_time is a stretch row, which is printed but gates nothing.
+The figures come from `make crossings` run on 2026-12-23 at about 03:40 UTC on the schematic netlists of the
+design in commit 7051386 (steal on TRK alone, ARM latch with its capacitors). wakeup_time is a stretch row,
+printed but gating nothing.
 
 | bench | figure | row | limit | ss_cold_hv | ff_hot_lv | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|
-| buffer | pm_deg | buffer_pm | at least 60 deg | **59.73, missed** | 80.62, met | 76.84, met | 65.93, met |
+| buffer | pm_deg | buffer_pm | at least 60 deg | 66.84, met | 80.00, met | 76.55, met | 72.48, met |
 | buffer | gain_db | buffer_gain | at least 80 dB | 111.4, met | 94.80, met | 108.9, met | 95.76, met |
-| detector | vtrip_v | detector_nominal | 2.94 to 3.06 V | 2.996, met | 2.996, met | 2.996, met | 2.995, met |
-| detector | vtrip_rise_v | none | | 3.040 | 3.040 | 3.040 | 3.040 |
-| current | icc_ma | cc_nominal | 1.7 to 2.3 mA | 2.066 to 2.132, met | 1.941 to 2.068, met | 1.978 to 2.054, met | 2.019 to 2.134, met |
-| current | itrickle_ma | trickle_nominal | 0.15 to 0.25 mA | 0.2234, met | 0.2161, met | 0.2100, met | 0.2336, met |
-| current | well_mv | none | | -0.024 | -0.040 | -0.036 | -0.027 |
-| current | eoc_peak_v | none | | 3.9e-08 | 5.2e-08 | 3.4e-08 | 6.4e-08 |
-| wakeup | icharge_ma | wakeup | 1.7 to 2.3 mA | 2.113, met | 2.045, met | 2.030, met | 2.117, met |
-| wakeup | t_wake_us | wakeup_time | at most 50 us | 42.44, met | 38.28, met | 40.29, met | 39.82, met |
-| wakeup | icharge418_ma | restart | at least 0.26 mA | 0.6614, met | 0.5623, met | 0.6268, met | 0.6027, met |
+| detector | vtrip_v | detector_nominal | 2.94 to 3.06 V | 2.9956, met | 2.9959, met | 2.9964, met | 2.9952, met |
+| current | icc_ma | cc_nominal | 1.7 to 2.3 mA | 1.948 to 2.010, met | 1.861 to 1.981, met | 1.900 to 1.974, met | 1.899 to 2.007, met |
+| current | itrickle_ma | trickle_nominal | 0.15 to 0.25 mA | 0.2051, met | 0.1975, met | 0.1972, met | 0.2051, met |
+| wakeup | icharge_ma | wakeup | 1.7 to 2.3 mA | 1.992, met | 1.959, met | 1.951, met | 1.991, met |
+| wakeup | t_wake_us | wakeup_time | at most 50 us | **210.4, missed** | **181.8, missed** | **178.6, missed** | **157.2, missed** |
+| wakeup | icharge418_ma | restart | at least 0.26 mA | 0.626, met | 0.543, met | 0.603, met | 0.576, met |
+| wakeup | icharge4195_ma | restart_near | at least 0.14 mA | 0.317, met | 0.304, met | 0.302, met | 0.340, met |
 | drain | idrain_ua | drain | at most 2 uA | 1.2e-04, met | 3.5e-04, met | 1.2e-04, met | 3.5e-04, met |
-| powerdown | ivin_ua | pd_vin | at most 1 uA | 5.8e-04, met | 1.5e-03, met | 3.7e-04, met | 2.2e-03, met |
+| powerdown | ivin_ua | pd_vin | at most 1 uA | 7.5e-04, met | 1.5e-03, met | 4.7e-04, met | 2.3e-03, met |
 | powerdown | ibat_ua | pd_cell | at most 2 uA | 8.1e-06, met | 3.3e-05, met | 9.1e-06, met | 1.1e-05, met |
-| float | vfloat_v | float_nominal | 4.175 to 4.225 V | 4.2009, met | 4.2017, met | 4.2008, met | 4.2019, met |
-| float | shift_mv | float_ramp | at most 2 mV | 0.920, met | 0.714, met | 0.756, met | 0.650, met |
-| float | ieoc_ma | eoc_nominal | 0.14 to 0.26 mA | 0.2239, met | 0.2155, met | 0.2025, met | 0.2521, met |
-| float | ioff_ua | eoc_off | at most 1 uA | 0, met | 0, met | 0, met | 0, met |
-| float | rearm_mv | rearm | at least 15 mV | 49.53, met | 59.31, met | 46.27, met | 67.39, met |
-| charge | phases | function | at least 4 | 4, met | 4, met | 4, met | 4, met |
-| charge | ieoc_ma | none | | 0.2015 | 0.1986 | 0.1870 | 0.2364 |
-| charge | icc_max_ma | none | | 2.131 | 2.067 | 2.053 | 2.134 |
+| float | vfloat_v | float_nominal | 4.175 to 4.225 V | 4.2020, met | 4.2033, met | 4.2019, met | 4.2051, met |
+| float | shift_mv | float_ramp | at most 2 mV | 0.990, met | 1.024, met | 1.062, met | 0.835, met |
+| float | ieoc_ma | eoc_nominal | 0.14 to 0.26 mA | 0.1854, met | 0.1841, met | 0.1744, met | 0.1969, met |
+| float | rearm_mv | rearm | at least 15 mV | 47.31, met | 59.94, met | 45.48, met | 71.44, met |
+| float | eoc_edges | (eoc_edges, sampled) | exactly 3 | 3 | 3 | 3 | **4** |
+| charge | phases | function | at least 4 | 4, met | **3, missed** | 4, met | 4, met |
 
-One row missed in the nominal run. buffer_pm at ss_cold_hv reads 59.73 deg against at least 60 deg, 0.27 deg
-short. For comparison, the same bench reads 70.32 deg at tt, 64.74 deg at ss and 78.41 deg at ff
-(`signoff sim crossings/kinchg_crossings.toml buffer --corner tt,ss,ff --samples 0`, same commit). Every other
-row is met at every crossing, and the charge bench holds all four phases at each of them.
+Two crossings miss a row of their own besides the trickle wake-up time, and both are listed in signoff/pending:
 
-## Sampled rows near their limits
+- ff_hot_lv (ff, 70 C, VIN 4.5 V): the charge bench fails its trickle phase, because the trickle current
+  overshoots to 0.299 mA at wake-up before settling at 0.207 mA.
+- ff_passive_high (ff, 70 C, 5.5 V, high passives): the float bench counts 4 EOC edges after wake-up instead of
+  3, so EOC chatters once on that run. The float, end-of-charge and re-arm figures read on their time windows
+  are still met.
 
-Three nominal figures sit close to a limit: eoc_nominal at ff_passive_high (0.2521 mA against at most 0.26 mA)
-and cc_nominal at ss_cold_hv and ff_passive_high (up to 2.13 mA against at most 2.3 mA). At these two crossings
-the locked rows were also run with their own 10 fixed-seed samples, by hand and outside the target, on the same
-commit on 2026-12-23 at about 00:55 UTC:
-
-    signoff sim crossings/kinchg_crossings.toml float current --corner ff_passive_high -j 2 --out build/crossings/samples/ff_passive_high
-    signoff sim crossings/kinchg_crossings.toml current --corner ss_cold_hv -j 2 --out build/crossings/samples/ss_cold_hv
-
-Note that the next `make crossings` removes these folders along with the rest of `build/crossings`.
-
-| crossing | row | limit | 10 samples | verdict |
-|---|---|---|---|---|
-| ff_passive_high | float | 4.175 to 4.225 V | 4.1945 to 4.2101 V | met |
-| ff_passive_high | eoc | 0.14 to 0.26 mA | 0.2358 to 0.2764 mA | **missed**, samples 3 (0.2764 mA) and 5 (0.2704 mA) over |
-| ff_passive_high | cc | 1.7 to 2.3 mA | 1.840 to 2.281 mA | met |
-| ff_passive_high | trickle | 0.15 to 0.25 mA | 0.2100 to 0.2435 mA | met |
-| ss_cold_hv | cc | 1.7 to 2.3 mA | 1.864 to 2.2935 mA | met, 6.5 uA inside at sample 3 |
-| ss_cold_hv | trickle | 0.15 to 0.25 mA | 0.1955 to 0.2338 mA | met |
-
-eoc misses at ff_passive_high in 2 of its 10 samples, the worst by 16.4 uA (6.3 %). This is the same spread as
-the pending eoc row at ff (0.235 to 0.276 mA), where the passives are low. cc holds at ss_cold_hv, but only by
-6.5 uA in its worst sample.
-
-## Summary of misses
-
-| crossing | row | run | figure | limit | short by |
-|---|---|---|---|---|---|
-| ss_cold_hv | buffer_pm | nominal | 59.73 deg | at least 60 deg | 0.27 deg |
-| ff_passive_high | eoc | 10 samples | 0.2764 mA (worst of 2 over) | at most 0.26 mA | 16.4 uA |
+The buffer's phase margin at ss_cold_hv, 59.73 deg in the first crossing run (commit cde7913), was mended with a
+shorter nulling resistor (156 instead of 195 kohm): 66.84 deg there, and 74.5, 70.4 and 78.7 deg at tt, ss and ff.
+The end-of-charge spread at ff_passive_high that the first run showed (2 of 10 samples over 0.26 mA) is gone with
+the end-of-charge fixes recorded in doc/failures.md.
