@@ -24,6 +24,7 @@ array set rule {
     channel_edge  0.40
     spine_pitch   1.00
     spine_width   0.40
+    spine_clear   3.00
     gap_device    0.70
     gap_well      3.00
     gap_mim       2.00
@@ -34,6 +35,7 @@ array set rule {
 }
 
 set ports {VIN VSS REF BATS TRK IB EN EOC CG}
+set quiet_spines {Q}
 
 # Order of the spines from left to right, and of the tracks outward from each
 # row. Logic comes first, then rails and bias nets, then the OTA with each
@@ -42,7 +44,7 @@ set ports {VIN VSS REF BATS TRK IB EN EOC CG}
 # which would otherwise kick it through the wiring. Nets not listed go to the
 # left end and to the outer tracks.
 set net_order {
-    EOC EOCB ARM ARMB LX LY HYSB HX QB SPX SNX EN TRK
+    EOC EOCB ARM ARMB LX LY HYSB HX QN QB QA SPX SNX EN TRK
     IB N0 N1 P0X P1X BPX NB BDX BLX ND Q VIN NS NSX NDX TX PLX VCPX CG QX OX
     VCP NA NA2 NB2 NAX NBX RH RHM R1M O S REF FA FAM VSS PL PLM FBM FB BATS
 }
@@ -310,21 +312,25 @@ row logic_low {drain top gate top tie bottom} {
     {XMRS   p 0.84 1  Q    HYSB RH}
 }
 
-# Schmitt first stage and output inverter of the end-of-charge comparator,
+# threshold stage, Schmitt stage and output inverters of the end-of-charge comparator,
 # the EN pull-up of Q, the ND kick capacitor and the ARM latch capacitors
 row logic_high {drain top gate top tie bottom} {
     {XCK    mim 8 8   ND   -    EN}
     {XCA1   mim 7 7   ARM  -    VSS}
     {XCA2   mim 7 7   ARMB -    VSS}
-    {XMI1N  n 0.42 2  SNX  Q    VSS  flip 1}
-    {XMI1NB n 0.42 2  QB   Q    SNX}
+    {XMQD   n 0.42 2  QA   Q    VSS}
+    {XMI1N  n 0.42 2  SNX  QA   VSS  flip 1}
+    {XMI1NB n 0.42 2  QB   QA   SNX}
     {XMI1NF n 0.42 1  VIN  QB   SNX}
-    {XMI2N  n 0.5 0.5 EOC  QB   VSS}
-    {XMI2P  p 1 0.5   EOC  QB   VIN}
+    {XMI3N  n 0.5 0.5 QN   QB   VSS}
+    {XMI2N  n 0.5 0.5 EOC  QN   VSS}
+    {XMI2P  p 1 0.5   EOC  QN   VIN}
+    {XMI3P  p 1 0.5   QN   QB   VIN}
     {XMI1PF p 0.42 1  VSS  QB   SPX}
     {XMPU   p 0.84 1  Q    EN   VIN}
-    {XMI1PB p 0.42 2  QB   Q    SPX}
-    {XMI1P  p 0.42 2  SPX  Q    VIN  flip 1}
+    {XMI1PB p 0.42 2  QB   QA   SPX}
+    {XMI1P  p 0.42 2  SPX  QA   VIN  flip 1}
+    {XMQL   p 0.42 8  QA   PL   VIN}
 }
 
 # Helpers
@@ -579,11 +585,20 @@ foreach net [lsort -command by_rank [lsort [dict keys $net_channels]]] {
         }
     }
 }
+# Q keeps clear of the spines beside it: at 1 um pitch it took 14 fF from ND
+# and 23 fF from VIN over the height of the cell, and the comparator charges it
+# with a few nA
 set spine_x [dict create]
 set x [expr {$width - [u $rule(spine_pitch)] / 2}]
 foreach net [lreverse $spine_nets] {
+    if {$net in $quiet_spines} {
+        set x [expr {$x - [u $rule(spine_clear)]}]
+    }
     dict set spine_x $net $x
     set x [expr {$x - [u $rule(spine_pitch)]}]
+    if {$net in $quiet_spines} {
+        set x [expr {$x - [u $rule(spine_clear)]}]
+    }
 }
 set spine_left [expr {$x + [u $rule(spine_pitch)] / 2}]
 puts "spines: $spine_nets"
