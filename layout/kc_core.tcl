@@ -44,7 +44,7 @@ set quiet_spines {Q}
 # which would otherwise kick it through the wiring. Nets not listed go to the
 # left end and to the outer tracks.
 set net_order {
-    EOC EOCB ARM ARMB LX LY HYSB HX QN QB QA SPX SNX EN TRK
+    EOC EOCB ARM ARMB LX LY HYSB HX QN QB QA SPX SNX ENL EN TRK
     IB N0 N1 P0X P1X BPX NB BDX BLX ND Q VIN NS NSX NDX TX PLX VCPX CG QX OX
     VCP NA NA2 NB2 NAX NBX RH RHM R1M O S REF FA FAM VSS PL PLM FBM FB BATS
 }
@@ -290,9 +290,12 @@ row bias {drain top gate bottom tie bottom} {
     {XMBDL  n 0.84 20 BDX NB  VSS}
 }
 
-# follower and steal switch, then the ARM latch, EOC inverter and hysteresis
-# switch
+# PMOS line kick with its EN inverter, follower and steal switch, then the
+# ARM latch, EOC inverter and hysteresis switch
 row logic_low {drain top gate top tie bottom} {
+    {XCKP   mim 10 10 PL  -    ENL}
+    {XMKN   n 0.5 0.5 ENL  EN   VSS}
+    {XMKP   p 1 0.5   ENL  EN   VIN}
     {XMF    n 4 1     VIN  O    CG   flip 1 gate bottom}
     {XMSW   n 0.84 1  ND   TRK  NS   gate bottom}
     {XML8   n 0.5 0.5 ARM  ARMB VSS}
@@ -318,7 +321,10 @@ row logic_high {drain top gate top tie bottom} {
     {XCK    mim 8 8   ND   -    EN}
     {XCA1   mim 7 7   ARM  -    VSS}
     {XCA2   mim 7 7   ARMB -    VSS}
-    {XMQD   n 0.42 2  QA   Q    VSS}
+    {XMQCS  n 0.42 1  QC2  EN   VSS}
+    {XMQC2  n 0.42 2  QC1  QC1  QC2}
+    {XMQC1  n 0.42 2  Q    Q    QC1}
+    {XMQD   n 2 1     QA   Q    VSS}
     {XMI1N  n 0.42 2  SNX  QA   VSS  flip 1}
     {XMI1NB n 0.42 2  QB   QA   SNX}
     {XMI1NF n 0.42 1  VIN  QB   SNX}
@@ -330,7 +336,7 @@ row logic_high {drain top gate top tie bottom} {
     {XMPU   p 0.84 1  Q    EN   VIN}
     {XMI1PB p 0.42 2  QB   QA   SPX}
     {XMI1P  p 0.42 2  SPX  QA   VIN  flip 1}
-    {XMQL   p 0.42 8  QA   PL   VIN}
+    {XMQL   p 0.42 2  QA   PL   VIN}
 }
 
 # Helpers
