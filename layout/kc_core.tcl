@@ -73,25 +73,23 @@ proc row {name options devices} {
     lappend ::rows [list $name $options $devices]
 }
 
-# output capacitor, replica pair, CG stacks of the output and the comparator,
-# bottom mirror with its cascodes
-row stacks {drain top gate bottom tie top} {
-    {XCO    mim 20 20 O - VSS flip 1}
-    {XDN4   n 0.42 20 VSS VSS  VSS}
-    {XMREP  n 0.42 20 VIN REF  VCP}
-    {XMO1   n 0.42 20 O   CG   OX  flip 1}
-    {XMQ1   n 0.42 20 Q   CG   QX  flip 1}
-    {XMQ2   n 0.42 20 QX  CG   VSS}
-    {XMO2   n 0.42 20 OX  CG   VSS}
-    {XMREP2 n 0.42 20 VIN BATS VCP}
-    {XDN5   n 0.42 20 VSS VSS  VSS}
-    {XMNMA  n 0.84 20 NA2 NA2  NAX gate top}
-    {XMNMAL n 0.84 20 NAX NA2  VSS flip 1 gate top}
-    {XMNMB  n 0.84 20 NB2 NA2  NBX gate top}
-    {XMNMBL n 0.84 20 NBX NA2  VSS flip 1 gate top}
-    {XDN3   n 0.84 20 VSS VSS  VSS}
-    {XMNCA  n 8    2  NA  NA   NA2 flip 1}
-    {XMNCB  n 8    2  O   NA   NB2 flip 1}
+# bias input: N0 diode stack with its copies to ND and NB, NB diode with the
+# CG pull-down
+row bias {drain top gate bottom tie bottom} {
+    {XDP7   p 0.84 20 VIN VIN VIN}
+    {XMBP   p 0.84 20 BPX N0  VIN}
+    {XMBPL  p 0.84 20 NB  N0  BPX flip 1}
+    {XMP0   p 0.84 20 P0X N0  VIN}
+    {XMP0L  p 0.84 20 N0  N0  P0X flip 1}
+    {XMP1   p 0.84 20 P1X N0  VIN}
+    {XMP1L  p 0.84 20 N1  N0  P1X flip 1}
+    {XDP8   p 0.84 20 VIN VIN VIN}
+    {XMP0C  p 0.84 10 IB  IB  N0  gate top}
+    {XMP1C  p 0.84 10 ND  IB  N1  gate top}
+    {XMNBL  n 4.2 10  CG  NB  BLX flip 1}
+    {XMNBLL n 4.2 10  BLX NB  VSS}
+    {XMBD   n 0.84 20 NB  NB  BDX flip 1}
+    {XMBDL  n 0.84 20 BDX NB  VSS}
 }
 
 # ND mirror of 13 units with the diode XMND in the middle (unit 6 counted
@@ -271,30 +269,33 @@ row mirror_pl_3 {drain top gate top tie bottom} {
     {XDP6     p 0.42 20 VIN VIN VIN}
 }
 
-# bias input: N0 diode stack with its copies to ND and NB, NB diode with the
-# CG pull-down
-row bias {drain top gate bottom tie bottom} {
-    {XDP7   p 0.84 20 VIN VIN VIN}
-    {XMBP   p 0.84 20 BPX N0  VIN}
-    {XMBPL  p 0.84 20 NB  N0  BPX flip 1}
-    {XMP0   p 0.84 20 P0X N0  VIN}
-    {XMP0L  p 0.84 20 N0  N0  P0X flip 1}
-    {XMP1   p 0.84 20 P1X N0  VIN}
-    {XMP1L  p 0.84 20 N1  N0  P1X flip 1}
-    {XDP8   p 0.84 20 VIN VIN VIN}
-    {XMP0C  p 0.84 10 IB  IB  N0  gate top}
-    {XMP1C  p 0.84 10 ND  IB  N1  gate top}
-    {XMNBL  n 4.2 10  CG  NB  BLX flip 1}
-    {XMNBLL n 4.2 10  BLX NB  VSS}
-    {XMBD   n 0.84 20 NB  NB  BDX flip 1}
-    {XMBDL  n 0.84 20 BDX NB  VSS}
+# output capacitor, replica pair, CG stacks of the output and the comparator,
+# bottom mirror with its cascodes
+row stacks {drain top gate bottom tie top} {
+    {XCO    mim 20 20 O - VSS flip 1}
+    {XDN4   n 0.42 20 VSS VSS  VSS}
+    {XMREP  n 0.42 20 VIN REF  VCP}
+    {XMO1   n 0.42 20 O   CG   OX  flip 1}
+    {XMQ1   n 0.42 20 Q   CG   QX  flip 1}
+    {XMQ2   n 0.42 20 QX  CG   VSS}
+    {XMO2   n 0.42 20 OX  CG   VSS}
+    {XMREP2 n 0.42 20 VIN BATS VCP}
+    {XDN5   n 0.42 20 VSS VSS  VSS}
+    {XMNMA  n 0.84 20 NA2 NA2  NAX gate top}
+    {XMNMAL n 0.84 20 NAX NA2  VSS flip 1 gate top}
+    {XMNMB  n 0.84 20 NB2 NA2  NBX gate top}
+    {XMNMBL n 0.84 20 NBX NA2  VSS flip 1 gate top}
+    {XDN3   n 0.84 20 VSS VSS  VSS}
+    {XMNCA  n 8    2  NA  NA   NA2 flip 1}
+    {XMNCB  n 8    2  O   NA   NB2 flip 1}
 }
 
-# PMOS line kick with its EN inverter, follower and steal switch, then the
-# ARM latch, EOC inverter and hysteresis switch
+# PMOS line kick with its EN inverter, the O clear, follower and steal
+# switch, then the ARM latch, EOC inverter and hysteresis switch
 row logic_low {drain top gate top tie bottom} {
     {XCKP   mim 10 10 PL  -    ENL}
     {XMKN   n 0.5 0.5 ENL  EN   VSS}
+    {XMOC   n 0.42 0.5 O   ENL  VSS}
     {XMKP   p 1 0.5   ENL  EN   VIN}
     {XMF    n 4 1     VIN  O    CG   flip 1 gate bottom}
     {XMSW   n 0.84 1  ND   TRK  NS   gate bottom}
@@ -303,16 +304,16 @@ row logic_low {drain top gate top tie bottom} {
     {XML3   n 1 0.5   LX   ARM  VSS  flip 1}
     {XML2   n 1 0.5   LX   EOCB VSS  flip 1}
     {XME1N  n 2 0.5   EOCB EOC  VSS  gate bottom}
-    {XMH1N  n 0.5 0.5 HYSB EOC  HX   gate bottom}
-    {XMH2N  n 0.5 0.5 HX   ARM  VSS  flip 1}
-    {XMH2P  p 0.5 0.5 HYSB ARM  VIN}
-    {XMH1P  p 0.5 0.5 HYSB EOC  VIN  gate bottom}
+    {XMH1N  n 0.5 0.5 HYSB EOC  HX   flip 1 gate bottom}
+    {XMH2N  n 0.5 0.5 HX   ARM  VSS}
+    {XMH2P  p 0.5 0.5 HYSB ARM  VIN  flip 1}
+    {XMH1P  p 0.5 0.5 HYSB EOC  VIN  flip 1 gate bottom}
     {XML7   p 1 0.5   ARM  ARMB VIN}
     {XML6   p 1 0.5   LY   ARM  VIN  flip 1}
     {XML5   p 1 0.5   ARMB EOCB LY}
     {XML4   p 1 0.5   ARMB EN   VIN  gate bottom}
     {XME1P  p 0.42 2  EOCB EOC  VIN  gate bottom}
-    {XMRS   p 0.84 1  Q    HYSB RH}
+    {XMRS   p 0.84 1  Q    HYSB RH   gate bottom}
 }
 
 # threshold stage, Schmitt stage and output inverters of the end-of-charge comparator,
