@@ -325,7 +325,7 @@ row logic_high {drain top gate top tie bottom} {
     {XMQCS  n 0.42 1  QC2  EN   VSS}
     {XMQC2  n 0.42 2  QC1  QC1  QC2}
     {XMQC1  n 0.42 2  Q    Q    QC1}
-    {XMQD   n 2 1     QA   Q    VSS}
+    {XMQD   n 4 0.5   QA   Q    VSS}
     {XMI1N  n 0.42 2  SNX  QA   VSS  flip 1}
     {XMI1NB n 0.42 2  QB   QA   SNX}
     {XMI1NF n 0.42 1  VIN  QB   SNX}
