@@ -44,8 +44,8 @@ set quiet_spines {Q}
 # which would otherwise kick it through the wiring. Nets not listed go to the
 # left end and to the outer tracks.
 set net_order {
-    EOC EOCB ARM ARMB LX LY HYSB HX QN QB QA SPX SNX ENL EN TRK
-    IB N0 N1 P0X P1X BPX NB BDX BLX ND Q VIN NS NSX NDX TX PLX VCPX CG QX OX
+    EOC EOCB ARM ARMB LX LY HYSB HX QB QA2 QA SPX SNX ENL EN TRK
+    IB N0 N1 P0X P1X BPX NB BDX BLX ND Q QH VIN NS NSX NDX TX PLX VCPX CG QX OX
     VCP NA NA2 NB2 NAX NBX RH RHM R1M O S REF FA FAM VSS PL PLM FBM FB BATS
 }
 
@@ -217,7 +217,7 @@ row mirror_pl_2 {drain top gate top tie bottom} {
     {XMPFB8   p 0.42 20 FBM PL  VIN}
     {XMPFB8L  p 0.42 20 FB  PL  FBM flip 1}
     {XMR1     p 0.42 20 R1M PL  VIN}
-    {XMR1L    p 0.42 20 Q   PL  R1M flip 1}
+    {XMR1L    p 0.42 20 QH  PL  R1M flip 1}
     {XMPFA8   p 0.42 20 FAM PL  VIN}
     {XMPFA8L  p 0.42 20 FA  PL  FAM flip 1}
     {XMPFB9   p 0.42 20 FBM PL  VIN}
@@ -313,7 +313,8 @@ row logic_low {drain top gate top tie bottom} {
     {XML5   p 1 0.5   ARMB EOCB LY}
     {XML4   p 1 0.5   ARMB EN   VIN  gate bottom}
     {XME1P  p 0.42 2  EOCB EOC  VIN  gate bottom}
-    {XMRS   p 0.84 1  Q    HYSB RH   gate bottom}
+    {XMRC   p 0.84 1  Q    IB   QH}
+    {XMRS   p 0.84 1  QH   HYSB RH   gate bottom}
 }
 
 # threshold stage, Schmitt stage and output inverters of the end-of-charge comparator,
@@ -326,17 +327,17 @@ row logic_high {drain top gate top tie bottom} {
     {XMQC2  n 0.42 2  QC1  QC1  QC2}
     {XMQC1  n 0.42 2  Q    Q    QC1}
     {XMQD   n 4 0.5   QA   Q    VSS}
-    {XMI1N  n 0.42 2  SNX  QA   VSS  flip 1}
-    {XMI1NB n 0.42 2  QB   QA   SNX}
+    {XMI1N  n 0.42 2  SNX  QA2  VSS  flip 1}
+    {XMI1NB n 0.42 2  QB   QA2  SNX}
     {XMI1NF n 0.42 1  VIN  QB   SNX}
-    {XMI3N  n 0.5 0.5 QN   QB   VSS}
-    {XMI2N  n 0.5 0.5 EOC  QN   VSS}
-    {XMI2P  p 1 0.5   EOC  QN   VIN}
-    {XMI3P  p 1 0.5   QN   QB   VIN}
+    {XMI3N  n 0.5 0.5 QA2  QA   VSS}
+    {XMI2N  n 0.5 0.5 EOC  QB   VSS}
+    {XMI2P  p 1 0.5   EOC  QB   VIN}
+    {XMI3P  p 1 0.5   QA2  QA   VIN}
     {XMI1PF p 0.42 1  VSS  QB   SPX}
     {XMPU   p 0.84 1  Q    EN   VIN}
-    {XMI1PB p 0.42 2  QB   QA   SPX}
-    {XMI1P  p 0.42 2  SPX  QA   VIN  flip 1}
+    {XMI1PB p 0.42 2  QB   QA2  SPX}
+    {XMI1P  p 0.42 2  SPX  QA2  VIN  flip 1}
     {XMQL   p 0.42 2  QA   PL   VIN}
 }
 
