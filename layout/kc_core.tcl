@@ -44,7 +44,7 @@ set quiet_spines {Q}
 # which would otherwise kick it through the wiring. Nets not listed go to the
 # left end and to the outer tracks.
 set net_order {
-    EOC EOCB ARM ARMB LX LY HYSB HX QB QA2 QA SPX SNX ENL EN TRK
+    EOC EOCB ARM ARMB LX LY HYSB HX QN QB QA SPX SNX ENL EN TRK
     IB N0 N1 P0X P1X BPX NB BDX BLX ND Q QH VIN NS NSX NDX TX PLX VCPX CG QX OX
     VCP NA NA2 NB2 NAX NBX RH RHM R1M O S REF FA FAM VSS PL PLM FBM FB BATS
 }
@@ -73,9 +73,11 @@ proc row {name options devices} {
     lappend ::rows [list $name $options $devices]
 }
 
-# bias input: N0 diode stack with its copies to ND and NB, NB diode with the
-# CG pull-down
+# PMOS line and tail line kick capacitors, then the bias input: N0 diode
+# stack with its copies to ND and NB, NB diode with the CG pull-down
 row bias {drain top gate bottom tie bottom} {
+    {XCKP   mim 10 10 PL  -    ENL}
+    {XCK    mim 8 8   ND   -    EN}
     {XDP7   p 0.84 20 VIN VIN VIN}
     {XMBP   p 0.84 20 BPX N0  VIN}
     {XMBPL  p 0.84 20 NB  N0  BPX flip 1}
@@ -290,10 +292,9 @@ row stacks {drain top gate bottom tie top} {
     {XMNCB  n 8    2  O   NA   NB2 flip 1}
 }
 
-# PMOS line kick with its EN inverter, the O clear, follower and steal
+# EN inverter of the PMOS line kick, the O clear, follower and steal
 # switch, then the ARM latch, EOC inverter and hysteresis switch
 row logic_low {drain top gate top tie bottom} {
-    {XCKP   mim 10 10 PL  -    ENL}
     {XMKN   n 0.5 0.5 ENL  EN   VSS}
     {XMOC   n 0.42 0.5 O   ENL  VSS}
     {XMKP   p 1 0.5   ENL  EN   VIN}
@@ -318,26 +319,26 @@ row logic_low {drain top gate top tie bottom} {
 }
 
 # threshold stage, Schmitt stage and output inverters of the end-of-charge comparator,
-# the EN pull-up of Q, the ND kick capacitor and the ARM latch capacitors
+# the EN pull-up of Q, the ARM latch capacitors and the QA capacitor
 row logic_high {drain top gate top tie bottom} {
-    {XCK    mim 8 8   ND   -    EN}
     {XCA1   mim 7 7   ARM  -    VSS}
     {XCA2   mim 7 7   ARMB -    VSS}
+    {XCQA   mim 5 5   QA   -    VSS}
     {XMQCS  n 0.42 1  QC2  EN   VSS}
     {XMQC2  n 0.42 2  QC1  QC1  QC2}
     {XMQC1  n 0.42 2  Q    Q    QC1}
     {XMQD   n 4 0.5   QA   Q    VSS}
-    {XMI1N  n 0.42 2  SNX  QA2  VSS  flip 1}
-    {XMI1NB n 0.42 2  QB   QA2  SNX}
+    {XMI1N  n 0.42 2  SNX  QA   VSS  flip 1}
+    {XMI1NB n 0.42 2  QB   QA   SNX}
     {XMI1NF n 0.42 1  VIN  QB   SNX}
-    {XMI3N  n 0.5 0.5 QA2  QA   VSS}
-    {XMI2N  n 0.5 0.5 EOC  QB   VSS}
-    {XMI2P  p 1 0.5   EOC  QB   VIN}
-    {XMI3P  p 1 0.5   QA2  QA   VIN}
+    {XMI3N  n 0.5 0.5 QN   QB   VSS}
+    {XMI2N  n 0.5 0.5 EOC  QN   VSS}
+    {XMI2P  p 1 0.5   EOC  QN   VIN}
+    {XMI3P  p 1 0.5   QN   QB   VIN}
     {XMI1PF p 0.42 1  VSS  QB   SPX}
     {XMPU   p 0.84 1  Q    EN   VIN}
-    {XMI1PB p 0.42 2  QB   QA2  SPX}
-    {XMI1P  p 0.42 2  SPX  QA2  VIN  flip 1}
+    {XMI1PB p 0.42 2  QB   QA   SPX}
+    {XMI1P  p 0.42 2  SPX  QA   VIN  flip 1}
     {XMQL   p 0.42 2  QA   PL   VIN}
 }
 
