@@ -4,9 +4,10 @@ kinchg wake-up from PD falling at three cell voltages, and restarts in the last 
 .include cells.inc
 .include drive.inc
 .param vocv=3.7
+.param pdpulse=0
 
-* PD falls at 10 us; the cell is V_OCV behind 2 ohm
-vpd0 pd0 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)
+* PD falls at 10 us, and with pdpulse = 1 is high again for 5 us from 200 us; the cell is V_OCV behind 2 ohm
+vpd0 pd0 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 200u 0 200.01u {pdpulse*vdd} 205u {pdpulse*vdd} 205.01u 0)
 rpd pd0 pd 1k
 vocv ocv 0 {vocv}
 vsns cell ocv 0
@@ -50,7 +51,7 @@ echo "icharge_ma = $icharge"
 echo "t_wake_us = $twake"
 
 * restarts near float must resume charging: a wake-up at 4.18 V, and at 4.18 V a VIN sag to 4.0 V for
-* 40 us with PD low, which the UVLO turns into a fresh wake-up
+* 40 us with PD low, which the UVLO turns into a fresh wake-up, and a 5 us PD pulse
 alter vocv dc = 4.18
 tran 0.1u 300u 0 0.2u
 meas tran iwake418 avg i(vsns) from=280u to=300u
@@ -69,10 +70,25 @@ echo "wake at 4.18 V: $iwake mA, after the sag $&icharge418_ma mA"
 if $iwake < icharge418_ma
   let icharge418_ma = $iwake
 end
+set irestart = "$&icharge418_ma"
+
+* a PD pulse shorter than the wake-up leaves node O charged; the next wake-up must start from no demand
+alterparam vsag = {vdd}
+alterparam pdpulse = 1
+reset
+alter vocv dc = 4.18
+tran 0.1u 450u 0 0.2u
+meas tran ipulse418 avg i(vsns) from=430u to=450u
+let ipulse418_ma = ipulse418*1000
+echo "after a 5 us PD pulse at 4.18 V: $&ipulse418_ma mA"
+let icharge418_ma = $irestart
+if ipulse418_ma < icharge418_ma
+  let icharge418_ma = ipulse418_ma
+end
 echo "icharge418_ma = $&icharge418_ma"
 
 * 5 mV below float the output current starts from 0.15 I_T, so node O takes longest here
-alterparam vsag = {vdd}
+alterparam pdpulse = 0
 reset
 alter vocv dc = 4.195
 tran 0.1u 400u 0 0.2u

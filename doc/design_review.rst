@@ -147,9 +147,46 @@ the bench and come from the schematics unless marked.
 Review of the new sequence
 --------------------------
 
-The UVLO, the ARM latch and the full-tail start-up (as in commit eb3f8c7) were given, with the specification
-only, to a reviewer who had no part in them, to hunt races, stuck states and budget misses with failing cases.
-Its report had not come back when this version was submitted, so no finding of it is in this table yet, and the
-start-up detector that it was asked about has since been taken out (see R12). The cases found while building are
-in the failures list: the ARM latch flipped by the solver at the first fall of EOC, chatter at re-arm at ff, and
-the trickle overshoot of the full-tail start-up.
+The UVLO, the ARM latch and the wake-up sequence as they stood in commit ac713ab were given, with the
+specification only, to a reviewer who had no part in them, to hunt races, stuck states and budget misses with
+failing cases. It ran its own decks on the schematics at nominal models (no mismatch samples) and reported three
+findings, entered below as R14 to R16. Cases it ran that passed: VIN sags that stay above the trip (4.45, 4.43 and
+4.41 V at tt and ss), PD glitches of 2 ns to 1 us, PD pulses of 1 to 15 us at ss and at ff with the cell at
+4.18 V, VIN dips to 4.2 V of 2 to 20 us, and wake-ups with the cell at or above float (EOC never falls above
+float, ARM stays clear, nothing charges past float). It reasoned through, without running, CHEN toggling, TRK
+changing while EOC is high and the UVLO at PD falling with VIN below the trip. The cases found while building are
+in the failures list: the ARM latch flipped by the solver at the first fall of EOC and again at end of charge on
+the extracted core, chatter at re-arm, and the trickle overshoot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - #
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R14
+     - A PD pulse of 2 to 6 us during constant voltage (cell 4.16 to 4.18 V, tt and ff) ended the charge for
+       good: node O kept its charge through the pulse, so at EN rising the old CG pulled Q down, EOC fell and
+       ARM set while V_REF was still at 0 V. As V_REF came up, O dipped, EOC rose with ARM set, and the I_T/2
+       reference held it high (tt, 4.18 V, 5 us: 0.587 mA before, -0.002 mA after).
+     - serious
+     - XMOC clears O while EN is low (gate on a local EN bar), so every wake-up starts from no demand.
+     - the project's row restart, whose wake-up bench now adds a 5 us PD pulse at 4.18 V to the wake-up and the
+       sag (the smallest of the three)
+   * - R15
+     - Trickle wake-up still takes 175 us at tt (2.8 V) against the 50 us stretch target.
+     - stretch
+     - Not fixed (see R12). The reviewer's suggestion, the steal gated by TRK and ARM so that the OTA runs its
+       full tail until EOC first falls, was not built: the full-tail start-up tried before overshot at ff.
+     - stretch row wakeup_time, listed in signoff/pending
+   * - R16
+     - With VIN behind 40 ohm from a 4.47 V open-circuit source (cell 3.7 V, 100 nF on VIN), the charge
+       current's own drop takes VIN under the 4.40 V trip, so EN cycles: VIN swings 4.394 to 4.462 V and the
+       current -0.13 to 1.94 mA (tt).
+     - minor
+     - Not fixed. The loaded pin is below the specification's 4.5 V minimum, and any source of more than about
+       20 ohm at 2 mA spans the 40 mV hysteresis. A wider hysteresis or a filter on OK would serve a weak link.
+     - none (outside the specified VIN range)

@@ -79,6 +79,41 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   both high. That timer raced node O near float and was not cleared by a VIN sag, so ARM is now a latch in the
   core, set by the first fall of EOC and cleared by EN (design review R10 and R11).
 
+
+### On the drawn and extracted core
+
+- **Comparator slowed by Q's wiring.** Extracted, Q carried 53 fF of wiring (14 fF to the ND spine and 23 fF to
+  the VIN spine beside it) against the few fF the schematic had, and the Schmitt stage on Q needed Q to climb
+  3.8 V with a few nA of net current. EOC fired 80 us late, at 0.13 mA on the float bench at tt (0.14 mA limit).
+  Fix: Q is read by an NMOS threshold stage (XMQD), which trips about 0.6 V above VSS, and a two-diode clamp
+  (XMQC1, XMQC2, on only while EN is high) keeps Q near 1 V when EOC is high, so a decision moves Q by a few
+  hundred mV. Q's spine keeps 3 um from its neighbours. Float bench, tt, extracted: 0.18 mA, float_ramp 1.0 mV.
+- **ARM latch flipped by the solver at the end of charge.** On the extracted core the latch flipped within one
+  6.5 ns step as EOC rose (LY, the latch's floating PMOS node, dumped into ARMB in the same step), so the
+  hysteresis dropped out and the re-arm read 11.8 mV with 4 or 5 EOC edges. No physical path flips it: the
+  couplings into ARMB are a few fF against its 0.1 pF. With trtol = 1 the same run keeps ARM set and reads 58 mV
+  and 3 edges. Fix: every bench runs with trtol = 1 next to reltol = 1e-5.
+- **Trickle overshoot to 0.30 mA at wake-up.** Extracted, the PMOS line carries 0.86 pF of wiring on top of its
+  1.7 pF of gates, and in trickle it settles on 10 nA, so the fold sources came up about 50 us later than on the
+  schematic. FA was still rising when EOC fell, the output overshot, and the charge bench failed its trickle phase
+  at tt (0.297 mA for 30 us). Fix: a 0.2 pF MIM from a local EN bar to the line (XCKP) pulls the line most of its
+  0.5 V at EN rising. Charge bench, extracted: trickle 0.196 to 0.202 mA, 4 of 4 phases at tt, ss and ff.
+- **EOC edge at re-arm from HYSB.** HYSB and Q ran in the same channel, 2.5 fF apart. At re-arm HYSB rises and
+  kicked Q up about 0.13 V while Q sat at the threshold stage's trip, so EOC rose again for 0.2 us (5 edges on
+  every tt sample). Removing that one capacitor from the extracted netlist gave 3 edges. Fix: HYSB is drawn in the
+  lower channel of its row, away from Q.
+- **End of charge at 0.29 mA at ff.** With Q clamped near 1 V, the reference units (XMR1, XMR2a-d) saw 5 V VSD
+  against their diode's 1 V, and at 5.5 V and 70 C the end of charge read 0.287 mA on the schematic (0.26 mA
+  limit). A cascode on the NMOS copy changed nothing. Fix: a PMOS cascode (XMRC, gate IB) between the reference
+  units and Q holds them near 1.2 V VSD. Float bench, ff, extracted: 0.190 mA.
+- **Schmitt stage kicked by its own edge.** With the cascode, Q sits closer to the trip at ff, and the Schmitt
+  output edge pulled QA back about 0.9 V through the input gates, which made an extra pair of EOC edges at re-arm.
+  Attempt 1 put an inverter between QA and the Schmitt stage: the Schmitt hysteresis, seen at QA, shrank by the
+  inverter's gain and every corner counted 5 edges. Fix: the Schmitt stage reads QA directly, with a 55 fF MIM on
+  QA (XCQA) that divides the kick. Float bench, extracted: 3 edges at tt, ss and ff.
+- **Core over its area budget.** The comparator changes took kc_core to 22 083 um^2 against 20 000 um^2. Fix: the
+  two kick capacitors moved to the bias row, which had 25 um spare, for 18 577 um^2.
+
 ## kc_opamp and kc_rdiv
 
 - **Phase margin 38 deg.** The divider's own capacitance (1.2 pF over 875 kohm) and the OTA's input put a pole
