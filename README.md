@@ -33,7 +33,7 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 | kc_bias | IBIAS diode and one 100 nA copy to every block, PD and CHEN inputs, UVLO (VIN against VBG, 4.44 V rising, 4.40 V falling), EN = PD low and VIN above the UVLO trip | xschem/kc_bias.sch |
 | kc_opamp | two-stage Miller op-amp, NMOS pair at 1.2 V, output to VIN - 0.2 V, off with its output at VSS in power-down | xschem/kc_opamp.sch |
 | kc_rdiv | 5:2 divider of 7 res_high_po units (W = 2 um, 127 kohm each) with dummies | xschem/kc_rdiv.sch |
-| kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge comparator with a Schmitt first stage (I_T/10 to fire, I_T/2 to release once ARM is set), ARM latch (set by the first fall of EOC after EN, cleared by EN) | xschem/kc_core.sch, drawn by layout/kc_core.tcl |
+| kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge current comparator (I_T/10 to fire, I_T/2 to release once ARM is set) read by an NMOS threshold stage and a Schmitt stage, ARM latch (set by the first fall of EOC after EN, cleared by EN) | xschem/kc_core.sch, drawn by layout/kc_core.tcl |
 | kc_chain | x100 mirror, cut-off, pass mirror x200 at L = 5 um, well selector | xschem/kc_chain.sch |
 | kc_det | 3 V detector from BAT through a header on EN, 3:2 divider of 600 kohm units against VBG, TRK high when off | xschem/kc_det.sch |
 | kc_refbuf, kc_charger, kinchg | the levels above the leaves | spice/ |
@@ -108,8 +108,14 @@ EN is high only with PD low and VIN above the UVLO trip (4.44 V rising, 4.40 V f
 while EOC is held high, the detector decides TRK, and node O charges once V_REF passes the cell. EOC falls when
 the OTA output exceeds I_T/10, and that first fall sets ARM. Only with ARM set does EOC high switch the
 reference to I_T/2, so a restart near float (a wake-up or a sag at 4.18 V) resumes charging, and after a real
-end of charge EOC falls again only about 50 mV lower. The first stage of the comparator is a Schmitt trigger,
-because Q decides on about 1 nA of net current and the hysteresis switch couples a few millivolts back into it.
+end of charge EOC falls again only about 50 mV lower.
+
+The comparator node Q sums the OTA output's copy against the reference units, which a PMOS cascode (XMRC) holds
+near their diode's VSD so that the threshold does not move with VIN. Q decides on about 1 nA of net current
+against some 35 fF of drawn wiring, so it is read by an NMOS threshold stage (XMQD) that trips about 0.6 V above
+VSS, and two diodes clamp it near 1 V while EOC is high. A decision therefore moves Q by a few hundred millivolts
+only. The threshold stage drives QA, which carries a 55 fF MIM and feeds a Schmitt stage, so the Schmitt edge
+cannot kick QA back across its own trip.
 
 ## Layout
 
@@ -118,17 +124,18 @@ wires them on one met2 track per net beside each row, with met3 spines between r
 met3. The 11:9 pair is a two-row array with dummies at every row end (centroids 0.6 um apart in x and 0.9 um in
 y, because 11 and 9 are both odd). The PMOS line, fold-source and reference units form one 3 x 15 array of
 series pairs turned about its centre, with R1 in the middle, and the tail-line units are interdigitated with the
-steal and tail units. The cell is about 79 um x 221 um, 17 462 um^2 (signoff's kc_core.area_um2, 87 % of the 20 000 um^2 core budget), with zero
-errors in Magic's full rules and the kit's KLayout deck and an LVS match (`signoff run signoff/kinchg_core.toml`).
+steal and tail units. The comparator node Q runs on its own spine with 3 um clear to either side, and HYSB,
+whose edge at re-arm once kicked Q, is routed in the far channel of its row. The cell is 82.98 um x 223.87 um,
+18 577 um^2 (93 % of the 20 000 um^2 core budget), with zero errors in Magic's full rules and the kit's KLayout
+deck and an LVS match (`signoff run signoff/kinchg_core.toml`).
 
 ![kc_core layout](doc/kc_core.png)
 
-The plot is `build/layout/kc_core.gds` drawn by `layout/png.py` (`make plots`). signoff/kinchg_core.toml holds
-the drawn core with one row of its own, core_offset, on the extracted netlist, and the planted layout fault
-`tests/faults/kc_core_pair_unit.patch` (one BATS-side pair unit wired to REF), which LVS catches. The locked
-rows in signoff/kinchg.toml still simulate the schematic of kc_core: on the extracted netlist the comparator
-node Q carries 53 fF of wiring against the 5 fF that was estimated, and the rows named in signoff/pending
-under extracted_core miss there.
+The plot is `build/layout/kc_core.gds` drawn by `layout/png.py` (`make plots`). Every row of
+signoff/kinchg.toml simulates the extracted core (capacitance only, `parasitics = "c"` on its `[[cell]]`
+entry) with the schematics of the other blocks. signoff/kinchg_core.toml holds the drawn core with one row of
+its own, core_offset, and the planted layout fault `tests/faults/kc_core_pair_unit.patch` (one BATS-side pair
+unit wired to REF), which LVS catches.
 
 ## Crossings
 
