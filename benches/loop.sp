@@ -4,9 +4,9 @@ kinchg charge loop phase margin, Tian probe between BAT and BATS in constant vol
 .include cells.inc
 .include drive.inc
 
-* awake and in constant voltage 60 mV below float, where the end-of-charge comparator has one state
-* (nearer float it holds either state and the operating point lands on the wrong one);
-* the cell is R_S and C_cell, with V_OCV reaching C_cell only at DC
+* awake and in constant voltage 60 mV below float; the cell is R_S and C_cell, with V_OCV reaching C_cell only at DC.
+* The latches and V_REF hold more than one operating point here, so benches/loop.py runs this circuit through a
+* wake-up transient first and seeds the operating point from its last point.
 rpd pd 0 1k
 vocv ocv 0 4.14
 locv ocv cell 1e12
@@ -22,8 +22,22 @@ iprb 0 bats dc 0 ac 0
 set num_threads=1
 let worst = 1000
 foreach rval 0.5 5
+  alter rs = $rval
+
+  * the charger must be on and in constant voltage at this operating point
+  op
+  let icell = -i(locv)
+  if v(eoc) > v(vin)/2
+    echo "error: EOC is high at the operating point with R_S $rval ohm"
+    quit 1
+  end
+  if icell < 100u
+    echo "error: the cell takes $&icell A at the operating point with R_S $rval ohm"
+    quit 1
+  end
+  echo "R_S $rval ohm: operating point charges the cell at $&icell A"
+
   foreach cval 4.7u 75
-    alter rs = $rval
     alter ccell = $cval
     alter @vprb[acmag] = 1
     alter @iprb[acmag] = 0

@@ -165,3 +165,11 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   must be read on the second. Fix in the float bench.
 - **Loop gain of 1e-13.** At 4.195 V the end-of-charge comparator holds either state, and the operating point
   landed with EOC high and the charger off. Fix: the loop bench works 60 mV below float, where EOC has one state.
+- **Loop operating point with the charger off at ss.** At 4.5 V and 0 C the loop bench's operating point still
+  landed with the charger off, ngspice fell back to a transient operating point and the loop gain never crossed
+  unity. Attempt 1 set nodesets on the comparator, the ARM latch and V_REF, and the solver found the same state.
+  Attempt 2 stepped a DC sweep of the cell up to 4.14 V and carried 201 nodes from each step to the next, and the
+  sweep jumped to a bogus state between 4.52 and 4.53 V of VIN. Fix: benches/loop.py first runs the loop circuit
+  through a wake-up (PD falling at 10 us, the cell held at 4.14 V, 400 us), seeds the operating point with every
+  node of its last point, and checks at each R_S that EOC is low and the cell takes over 100 uA. Loop bench,
+  extracted core: 89.69 deg at tt, 89.99 deg at ss.
