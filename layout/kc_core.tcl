@@ -314,7 +314,7 @@ row logic_low {drain top gate top tie bottom} {
     {XML5   p 1 0.5   ARMB EOCB LY}
     {XML4   p 1 0.5   ARMB EN   VIN  gate bottom}
     {XME1P  p 0.42 2  EOCB EOC  VIN  gate bottom}
-    {XMRC   p 0.84 1  Q    IB   QH}
+    {XMRC   p 0.84 10 Q    IB   QH}
     {XMRS   p 0.84 1  QH   HYSB RH   gate bottom}
 }
 
