@@ -19,16 +19,17 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 set num_threads=1
 save i(vsns) v(eoc) v(trk)
 
-* each wake-up is timed to within 10 % of its own final current, and the slowest is the figure
+* each wake-up is timed to within 10 % of its own final current, and the slowest is the figure;
+* a trickle wake-up at ss can take 240 us, so each case runs to 400 us
 set twake = 0
 foreach vcell 3.7 2.8 4.1
   alter vocv dc = $vcell
-  tran 0.1u 250u 0 0.2u
-  meas tran ifinal avg i(vsns) from=230u to=250u
+  tran 0.1u 400u 0 0.2u
+  meas tran ifinal avg i(vsns) from=380u to=400u
   let lo = 0.9*ifinal
   let hi = 1.1*ifinal
   meas tran t90 when i(vsns)=lo rise=last
-  meas tran imax max i(vsns) from=10u to=250u
+  meas tran imax max i(vsns) from=10u to=400u
   let t_case = t90
   * overshoot past 10 % counts until the current falls back inside the band
   if imax > hi

@@ -111,7 +111,9 @@ reference to I_T/2, so a restart near float (a wake-up or a sag at 4.18 V) resum
 end of charge EOC falls again only about 50 mV lower.
 
 The comparator node Q sums the OTA output's copy against the reference units, which a PMOS cascode (XMRC) holds
-near their diode's VSD so that the threshold does not move with VIN. Q decides on about 1 nA of net current
+near their diode's VSD so that the threshold does not move with VIN. XMRC takes the rest of VIN, up to 3.4 V at
+5.5 V, and is 10 um long because at L = 1 um its impact-ionization current at 0 C added half again to the
+I_T/10 reference. Q decides on about 1 nA of net current
 against some 35 fF of drawn wiring, so it is read by an NMOS threshold stage (XMQD) that trips about 0.6 V above
 VSS, and two diodes clamp it near 1 V while EOC is high. A decision therefore moves Q by a few hundred millivolts
 only. The threshold stage drives QA, which carries a 55 fF MIM and feeds a Schmitt stage, so the Schmitt edge
@@ -125,8 +127,8 @@ met3. The 11:9 pair is a two-row array with dummies at every row end (centroids 
 y, because 11 and 9 are both odd). The PMOS line, fold-source and reference units form one 3 x 15 array of
 series pairs turned about its centre, with R1 in the middle, and the tail-line units are interdigitated with the
 steal and tail units. The comparator node Q runs on its own spine with 3 um clear to either side, and HYSB,
-whose edge at re-arm once kicked Q, is routed in the far channel of its row. The cell is 82.98 um x 223.87 um,
-18 577 um^2 (93 % of the 20 000 um^2 core budget), with zero errors in Magic's full rules and the kit's KLayout
+whose edge at re-arm once kicked Q, is routed in the far channel of its row. The cell is 82.98 um x 231.87 um,
+19 241 um^2 (96 % of the 20 000 um^2 core budget), with zero errors in Magic's full rules and the kit's KLayout
 deck and an LVS match (`signoff run signoff/kinchg_core.toml`).
 
 ![kc_core layout](doc/kc_core.png)

@@ -111,6 +111,12 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   Attempt 1 put an inverter between QA and the Schmitt stage: the Schmitt hysteresis, seen at QA, shrank by the
   inverter's gain and every corner counted 5 edges. Fix: the Schmitt stage reads QA directly, with a 55 fF MIM on
   QA (XCQA) that divides the kick. Float bench, extracted: 3 edges at tt, ss and ff.
+- **End of charge at 0.287 mA at ss, 0 C and 5.5 V.** The crossing run (make crossings, extracted core) read
+  0.287 mA on the float bench where ss at 4.5 V reads 0.17 mA. Device currents of that run showed 21.9 nA in the
+  copy XMQ1 against 10.2 nA from the reference: the cascode XMRC, at L = 1 um with 3.4 V from QH down to Q,
+  added 11.8 nA of impact-ionization current (its isub) to Q, and impact ionization grows at low temperature and
+  high VSD. Fix: XMRC at L = 10 um, which puts it in the taller logic row (kc_core 19 241 um^2). The same
+  crossing then reads 0.179 mA (L = 4 um gave 0.201 mA, L = 20 um 0.179 mA).
 - **Core over its area budget.** The comparator changes took kc_core to 22 083 um^2 against 20 000 um^2. Fix: the
   two kick capacitors moved to the bias row, which had 25 um spare, for 18 577 um^2.
 
@@ -173,3 +179,7 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   through a wake-up (PD falling at 10 us, the cell held at 4.14 V, 400 us), seeds the operating point with every
   node of its last point, and checks at each R_S that EOC is low and the cell takes over 100 uA. Loop bench,
   extracted core: 89.69 deg at tt, 89.99 deg at ss.
+- **Wake-up not timed at ss with low passives.** At 2.8 V the trickle wake-up took about 240 us, so the current
+  was still rising at the end of the 250 us case, its average over the last 20 us sat below the peak, and the
+  measure of the fall through 110 % found nothing. Every row of the wake-up bench was then unmeasured at that
+  crossing. Fix: each wake-up case runs to 400 us and takes its final current from 380 to 400 us.
