@@ -59,6 +59,14 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   its trickle phase. Switching the steal on a tenfold copy of the output diode against I_T (UP) cut the delay,
   but then CG, held by a 100 nA bleed in trickle, slewed down at 9 mV/us and the current dipped to 0.11 mA.
   Fix: UP for the steal, and the follower bleed biased from an IB copy that the steal does not touch.
+- **Trickle wake-up over the 50 us stretch target.** In trickle, node O and its 0.8 pF compensation MIM charge
+  on the OTA's 10 nA, so a wake-up at 2.8 V takes 146 to 228 us (extracted core, tt, ss, ff and the crossings).
+  Attempt 1 ran the full tail until EOC first fell and then switched the steal on: the trickle current peaked at
+  0.41 mA. Attempt 2 switched the steal on UP, a tenfold copy of the output diode against I_T, which cut the
+  delay but let CG slew down and the current dip to 0.11 mA (the bleed fix of the entry above came from it).
+  Attempt 3 started on the full tail with a start-up detector switching the steal in: 45 to 67 us, but O and CG
+  overshot to 0.32 to 0.39 mA at ff and failed the charge bench's trickle phase. Each was taken out, and the
+  stretch row wakeup_time stays in signoff/pending.
 - **Wake-up 17 us slower with the bias units in series.** Two series units raise VGS and double the gate area, so
   100 nA took 17 us to charge the IBIAS line and 13 us for the core's tail line. Fix: 0.3 pF from PDB to IBIAS
   and 0.13 pF from EN to the tail line, and the bleed device cut from 336 to 84 um^2. Wake-up at 3.7 V went from
