@@ -49,40 +49,50 @@ nominal copy, so its figure is given below without a verdict.
 
 ## Results
 
-The figures come from `make crossings` run on 2026-12-23 at about 03:40 UTC on the schematic netlists of the
-design in commit 7051386 (steal on TRK alone, ARM latch with its capacitors). wakeup_time is a stretch row,
-printed but gating nothing.
+The figures come from `make crossings` run on 2026-12-23 from 08:56 to 09:11 UTC on commit d989bb6, with the
+extracted kc_core (capacitance only) and the schematics of the other blocks. The wake-up bench of that commit
+stopped each case at 250 us, so the wake-up rows at ss_cold_hv and ff_hot_lv come from
+`signoff sim crossings/kinchg_crossings.toml wakeup --corner CORNER --samples 0` on commit aae1111, whose
+cases run to 400 us, and ss_passive_low and ff_passive_high ran that bench inside `make crossings`.
+wakeup_time is a stretch row, printed but gating nothing.
 
 | bench | figure | row | limit | ss_cold_hv | ff_hot_lv | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|
 | buffer | pm_deg | buffer_pm | at least 60 deg | 66.84, met | 80.00, met | 76.55, met | 72.48, met |
 | buffer | gain_db | buffer_gain | at least 80 dB | 111.4, met | 94.80, met | 108.9, met | 95.76, met |
 | detector | vtrip_v | detector_nominal | 2.94 to 3.06 V | 2.9956, met | 2.9959, met | 2.9964, met | 2.9952, met |
-| current | icc_ma | cc_nominal | 1.7 to 2.3 mA | 1.948 to 2.010, met | 1.861 to 1.981, met | 1.900 to 1.974, met | 1.899 to 2.007, met |
-| current | itrickle_ma | trickle_nominal | 0.15 to 0.25 mA | 0.2051, met | 0.1975, met | 0.1972, met | 0.2051, met |
-| wakeup | icharge_ma | wakeup | 1.7 to 2.3 mA | 1.992, met | 1.959, met | 1.951, met | 1.991, met |
-| wakeup | t_wake_us | wakeup_time | at most 50 us | **210.4, missed** | **181.8, missed** | **178.6, missed** | **157.2, missed** |
-| wakeup | icharge418_ma | restart | at least 0.26 mA | 0.626, met | 0.543, met | 0.603, met | 0.576, met |
-| wakeup | icharge4195_ma | restart_near | at least 0.14 mA | 0.317, met | 0.304, met | 0.302, met | 0.340, met |
-| drain | idrain_ua | drain | at most 2 uA | 1.2e-04, met | 3.5e-04, met | 1.2e-04, met | 3.5e-04, met |
-| powerdown | ivin_ua | pd_vin | at most 1 uA | 7.5e-04, met | 1.5e-03, met | 4.7e-04, met | 2.3e-03, met |
+| current | icc_ma | cc_nominal | 1.7 to 2.3 mA | 1.947 to 2.010, met | 1.858 to 1.979, met | 1.900 to 1.973, met | 1.897 to 2.005, met |
+| current | itrickle_ma | trickle_nominal | 0.15 to 0.25 mA | 0.2050, met | 0.1961, met | 0.1972, met | 0.2037, met |
+| wakeup | icharge_ma | wakeup | 1.7 to 2.3 mA | 1.992, met | 1.957, met | 1.950, met | 1.988, met |
+| wakeup | t_wake_us | wakeup_time | at most 50 us | **222.1, missed** | **167.1, missed** | **227.8, missed** | **154.2, missed** |
+| wakeup | icharge418_ma | restart | at least 0.26 mA | 0.626, met | 0.542, met | 0.603, met | 0.575, met |
+| wakeup | icharge4195_ma | restart_near | at least 0.14 mA | 0.317, met | 0.303, met | 0.302, met | 0.338, met |
+| drain | idrain_ua | drain | at most 2 uA | 1.0e-04, met | 3.4e-04, met | 1.0e-04, met | 3.4e-04, met |
+| powerdown | ivin_ua | pd_vin | at most 1 uA | 6.9e-04, met | 1.7e-03, met | 4.4e-04, met | 2.5e-03, met |
 | powerdown | ibat_ua | pd_cell | at most 2 uA | 8.1e-06, met | 3.3e-05, met | 9.1e-06, met | 1.1e-05, met |
-| float | vfloat_v | float_nominal | 4.175 to 4.225 V | 4.2020, met | 4.2033, met | 4.2019, met | 4.2051, met |
-| float | shift_mv | float_ramp | at most 2 mV | 0.990, met | 1.024, met | 1.062, met | 0.835, met |
-| float | ieoc_ma | eoc_nominal | 0.14 to 0.26 mA | 0.1854, met | 0.1841, met | 0.1744, met | 0.1969, met |
-| float | rearm_mv | rearm | at least 15 mV | 47.31, met | 59.94, met | 45.48, met | 71.44, met |
-| float | eoc_edges | (eoc_edges, sampled) | exactly 3 | 3 | 3 | 3 | **4** |
-| charge | phases | function | at least 4 | 4, met | **3, missed** | 4, met | 4, met |
+| float | vfloat_v | float_nominal | 4.175 to 4.225 V | 4.2024, met | 4.2038, met | 4.2023, met | 4.2057, met |
+| float | shift_mv | float_ramp | at most 2 mV | 1.016, met | 0.966, met | 0.926, met | 1.052, met |
+| float | ieoc_ma | eoc_nominal | 0.14 to 0.26 mA | 0.1788, met | 0.1782, met | 0.1692, met | 0.1883, met |
+| float | ioff_ua | eoc_off | at most 1 uA | 0, met | 0, met | 0, met | 0, met |
+| float | rearm_mv | rearm | at least 15 mV | 45.63, met | 55.96, met | 44.98, met | 58.43, met |
+| float | eoc_edges | (eoc_edges, sampled) | exactly 3 | 3 | 3 | 3 | 3 |
+| charge | phases | function, function_tt | at least 4 | 4, met | 4, met | 4, met | 4, met |
 
-Two crossings miss a row of their own besides the trickle wake-up time, and both are listed in signoff/pending:
+Every row is met at every crossing except the stretch row wakeup_time, which misses at the locked corners too
+and stands in signoff/pending. In the charge bench the trickle phase reads 0.195 to 0.204 mA and the end of
+charge 0.146 to 0.169 mA over the four crossings.
 
-- ff_hot_lv (ff, 70 C, VIN 4.5 V): the charge bench fails its trickle phase, because the trickle current
-  overshoots to 0.299 mA at wake-up before settling at 0.207 mA.
-- ff_passive_high (ff, 70 C, 5.5 V, high passives): the float bench counts 4 EOC edges after wake-up instead of
-  3, so EOC chatters once on that run. The float, end-of-charge and re-arm figures read on their time windows
-  are still met.
+Two blocks were mended on the way, and the cases are kept in this configuration:
 
-The buffer's phase margin at ss_cold_hv, 59.73 deg in the first crossing run (commit cde7913), was mended with a
-shorter nulling resistor (156 instead of 195 kohm): 66.84 deg there, and 74.5, 70.4 and 78.7 deg at tt, ss and ff.
-The end-of-charge spread at ff_passive_high that the first run showed (2 of 10 samples over 0.26 mA) is gone with
-the end-of-charge fixes recorded in doc/failures.md.
+- At ss_cold_hv the first run on the extracted core (commit ba5db7d) read the end of charge at 0.287 mA on
+  the float bench (row eoc_nominal missed) and 0.267 mA on the charge bench (function 3 of 4). The cascode
+  XMRC above Q, at L = 1 um with 3.4 V across it, added 11.8 nA of impact-ionization current to the 10.2 nA
+  reference at 0 C and 5.5 V. It is now 10 um long (doc/failures.md), and the row eoc_nominal at ss_cold_hv
+  holds the case.
+- At ss_passive_low the same run could not time the 2.8 V wake-up, which was still rising at the end of its
+  250 us case, so every row of the wake-up bench went unmeasured there. The bench's cases now run to 400 us.
+
+Earlier runs on the schematic netlists (commit 7051386, and the buffer's nulling resistor before it) found a
+trickle overshoot at ff_hot_lv, 4 EOC edges at ff_passive_high and a 59.73 deg buffer phase margin at
+ss_cold_hv. The end-of-charge and wake-up fixes recorded in doc/failures.md and a shorter nulling resistor
+(156 instead of 195 kohm) mended them, and the rows above hold each case.
