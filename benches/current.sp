@@ -4,10 +4,11 @@ kinchg trickle and constant current at four cell voltages
 .include cells.inc
 .include drive.inc
 
-* wake at 2.8 V, then step the cell through 3.1, 3.55 and 4.0 V
+* wake at 2.8 V, then step the cell through 3.1, 3.55 and 4.0 V; the trickle wake-up takes up to about
+* 300 us at ss, so the trickle current is read from 560 to 600 us
 vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 rpd pd0 pd 1k
-vocv ocv 0 pwl(0 2.8 300u 2.8 310u 3.1 500u 3.1 510u 3.55 700u 3.55 710u 4.0 900u 4.0)
+vocv ocv 0 pwl(0 2.8 600u 2.8 610u 3.1 800u 3.1 810u 3.55 1000u 3.55 1010u 4.0 1200u 4.0)
 vsns cell ocv 0
 rs bat cell 2
 xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
@@ -16,13 +17,13 @@ xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
 .control
 set num_threads=1
 save i(vsns) v(vin) xdut.xcharger.well v(eoc)
-tran 0.2u 900u 0 1u
-meas tran i28 avg i(vsns) from=260u to=300u
-meas tran i31 avg i(vsns) from=460u to=500u
-meas tran i355 avg i(vsns) from=660u to=700u
-meas tran i40 avg i(vsns) from=860u to=900u
-meas tran dwell avg v(xdut.xcharger.well) from=660u to=700u
-meas tran dvin avg v(vin) from=660u to=700u
+tran 0.2u 1200u 0 1u
+meas tran i28 avg i(vsns) from=560u to=600u
+meas tran i31 avg i(vsns) from=760u to=800u
+meas tran i355 avg i(vsns) from=960u to=1000u
+meas tran i40 avg i(vsns) from=1160u to=1200u
+meas tran dwell avg v(xdut.xcharger.well) from=960u to=1000u
+meas tran dvin avg v(vin) from=960u to=1000u
 let itrickle_ma = i28*1000
 let icc31 = i31*1000
 let icc355 = i355*1000
@@ -51,7 +52,7 @@ end
 echo "icc_min_ma = $&icc_min_ma"
 echo "icc_max_ma = $&icc_max_ma"
 * EOC must stay low through the trickle step (TRK falls near 3.04 V)
-meas tran eoc_peak_v max v(eoc) from=250u to=900u
+meas tran eoc_peak_v max v(eoc) from=550u to=1200u
 echo "eoc_peak_v = $&eoc_peak_v"
 .endc
 .end

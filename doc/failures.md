@@ -191,3 +191,10 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   was still rising at the end of the 250 us case, its average over the last 20 us sat below the peak, and the
   measure of the fall through 110 % found nothing. Every row of the wake-up bench was then unmeasured at that
   crossing. Fix: each wake-up case runs to 400 us and takes its final current from 380 to 400 us.
+- **Trickle read during the wake-up at ss.** The current bench read the trickle current from 260 to 300 us after
+  PD fell. On the extracted core the trickle wake-up at ss takes about 260 us nominal and more in some samples,
+  so the first CI run on the extracted core (commit bbf068f) read 0.044 to 0.163 mA in 4 of 30 ss samples and
+  failed the rows trickle and trickle_3sigma, although each sample settles inside its limits (ss sample 6:
+  0.093 mA at 300 us, 0.178 mA from 380 us on). Fix: the bench holds the cell at 2.8 V until 600 us and reads
+  the trickle current from 560 to 600 us. The slow start itself is the stretch row wakeup_time.
+
