@@ -54,52 +54,52 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 
 ## Results
 
-Figures come from the whole `signoff run signoff/kinchg.toml` that `.ci/run` made on a clean clone of commit
-b3e4784 on 2026-12-23 (spec/values.csv of that run), on the schematics of every block, kc_core included (the
-extracted core is discussed under Layout). Sampled rows give the range over their 10 fixed-seed samples, and the
-3 sigma rows the mean and sigma of 30. Rows marked pending stand in `signoff/pending` with their reasons. That
-run ended in SIGNOFF FAIL on two rows that it could not measure (loop_pm at ss, reverse at ff), which are now
-listed there.
+Figures come from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
+adac16d on 2026-12-23 (11:50 to 12:21 UTC, spec/values.csv of that run, SIGNOFF OPEN on both). Every row
+simulates the extracted kc_core (capacitance only) with the schematics of the other blocks. Sampled rows give
+the range over their 10 fixed-seed samples, and the 3 sigma rows the mean and sigma of 30. Rows marked pending
+stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| float | 4.175 to 4.225 V | 4.201 to 4.210 V | 4.201 to 4.209 V | 4.204 to 4.213 V |
-| float_3sigma (own) | 4.175 to 4.225 V | mean 4.2035 V, sigma 2.8 mV | 4.2030 V, 2.7 mV | 4.2060 V, 3.0 mV |
-| float_ramp | at most 2 mV | 0.99 mV | 0.91 mV | 0.57 mV |
-| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.880 to 2.165 mA | 1.864 to 2.145 mA | 1.865 to 2.167 mA |
-| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.942, sigma 0.056 mA | 1.928, 0.056 mA | 1.925, 0.053 mA |
-| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 2.023, sigma 0.057 mA | 2.001, 0.058 mA | 2.033, 0.055 mA |
-| trickle | 0.15 to 0.25 mA | 0.191 to 0.227 mA | 0.187 to 0.223 mA | 0.195 to 0.229 mA |
-| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.2057, sigma 0.0112 mA | 0.2021, 0.0113 mA | 0.2093, 0.0108 mA |
-| detector | 2.94 to 3.06 V | 2.990 to 2.998 V | 2.990 to 2.998 V | 2.989 to 2.999 V |
-| eoc | 0.14 to 0.26 mA | 0.168 to 0.203 mA | 0.160 to 0.196 mA | 0.182 to 0.218 mA |
-| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1834, sigma 0.0085 mA | 0.1767, 0.0084 mA | 0.1982, 0.0083 mA |
+| float | 4.175 to 4.225 V | 4.199 to 4.209 V | 4.199 to 4.208 V | 4.201 to 4.212 V |
+| float_3sigma (own) | 4.175 to 4.225 V | mean 4.2020 V, sigma 2.7 mV | 4.2017 V, 2.6 mV | 4.2047 V, 2.9 mV |
+| float_ramp | at most 2 mV | 0.99 mV | 1.01 mV | 0.97 mV |
+| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.818 to 2.162 mA | 1.804 to 2.145 mA | 1.802 to 2.160 mA |
+| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.908, sigma 0.062 mA | 1.893, 0.063 mA | 1.890, 0.058 mA |
+| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 1.988, sigma 0.064 mA | 1.967, 0.066 mA | 1.998, 0.061 mA |
+| trickle | 0.15 to 0.25 mA | 0.182 to 0.227 mA | 0.178 to 0.225 mA | 0.184 to 0.228 mA |
+| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.1998, sigma 0.0102 mA | 0.1964, 0.0104 mA | 0.2020, 0.0097 mA |
+| detector | 2.94 to 3.06 V | 2.992 to 3.000 V | 2.992 to 3.000 V | 2.992 to 3.000 V |
+| eoc | 0.14 to 0.26 mA | 0.158 to 0.192 mA | 0.150 to 0.184 mA | 0.168 to 0.202 mA |
+| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1788, sigma 0.0083 mA | 0.1707, 0.0083 mA | 0.1888, 0.0080 mA |
 | eoc_off | at most 1 uA | 0 uA | 0 uA | 0 uA |
 | eoc_edges (own) | exactly 3 | 3 in every sample | 3 | 3 |
-| drain | at most 2 uA | 0.13 nA | 0.12 nA | 0.35 nA |
+| drain | at most 2 uA | 0.11 nA | 0.10 nA | 0.34 nA |
 | quiescent | at most 60 uA at tt | 29.4 uA | | |
-| pd_vin | at most 1 uA | 0.63 nA | 0.47 nA | 2.3 nA |
+| pd_vin | at most 1 uA | 0.58 nA | 0.44 nA | 2.5 nA |
 | pd_cell | at most 2 uA | 2 pA | 9 pA | 11 pA |
-| wakeup | 1.7 to 2.3 mA | 1.977 mA | 1.951 mA | 1.990 mA |
-| wakeup_time (stretch) | at most 50 us | 175 us, pending | 186 us | 138 us |
+| wakeup | 1.7 to 2.3 mA | 1.977 mA | 1.951 mA | 1.988 mA |
+| wakeup_time (stretch) | at most 50 us | 194 us, pending | 262 us | 146 us |
 | buffer_pm | at least 60 deg | 74.5 deg | 70.4 deg | 78.7 deg |
-| loop_pm | at least 45 deg | 89.8 deg | pending: not measured | 89.8 deg |
+| loop_pm | at least 45 deg | 89.7 deg | 90.0 deg | 89.7 deg |
 | function_tt, function | 4 phases | 4 | 4 | 4 |
-| rearm (own) | at least 15 mV | 51.0 mV | 45.4 mV | 71.1 mV |
-| reverse (own) | at most 3 uA | 2.05 uA | 1.88 uA | pending: not finished |
+| rearm (own) | at least 15 mV | 49.4 mV | 45.2 mV | 58.2 mV |
+| reverse (own) | at most 3 uA | 2.04 uA | 1.88 uA | 1.10 uA |
 | buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
-| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.574 mA |
-| restart_near (own, 4.195 V) | at least 0.14 mA | 0.309 mA | 0.303 mA | 0.338 mA |
+| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.573 mA |
+| restart_near (own, 4.195 V) | at least 0.14 mA | 0.308 mA | 0.303 mA | 0.336 mA |
+| core_offset (kinchg_core, own) | -5.7 to 5.7 mV, 3 sigma of 30 | mean 1.46, sigma 1.64 mV, pending | 1.03, 1.54 mV | 3.72, 1.80 mV, pending |
 | model_float, efficiency | | not built, pending | | |
 
-Every current row holds its mean and 3 sigma inside the limits at every corner. The tightest margins are
-constant current at ss (mean minus 3 sigma 1.759 mA against 1.7 mA, 3.5 %), trickle at ff (mean plus 3 sigma
-0.2416 mA against 0.25 mA, 3.4 %) and end of charge at ss (0.1516 mA against 0.14 mA). Float is centred 3 to
-6 mV high with a sigma of about 3 mV. In the float bench's 90 runs of that CI run, one (ss sample 28, outside the
-10 that eoc_edges judges) counted 5 EOC edges, so the comparator still chatters rarely at re-arm.
+Every current row holds its mean and 3 sigma inside the limits at every corner, but some only just. The tightest
+margins are the lowest constant current at ss (mean minus 3 sigma 1.704 mA against 1.7 mA) and ff (1.716 mA),
+end of charge at ss (0.146 mA against 0.14 mA) and trickle at ss (0.165 mA against 0.15 mA). Float is centred
+2 to 5 mV high with a sigma of about 3 mV. All 93 float-bench runs of the CI run counted exactly 3 EOC edges.
 
-On kc_core alone (signoff/kinchg_core.toml, extracted), the row core_offset is pending: the core fires EOC 0.9
-to 8.7 mV above V_REF at ff (sigma 1.7 mV) against a 5.7 mV share of the float budget.
+On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
+6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows,
+which include that offset, are met with 11 mV or more to spare.
 
 ## Wake-up, UVLO and end of charge
 
