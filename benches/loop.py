@@ -25,6 +25,8 @@ def run(deck, name):
         fail(f"ngspice exited {code} on {name}.sp")
     if re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
         fail(f"{name}.sp reports an error")
+    if "Transient op" in text or "transient operating point" in text.lower():
+        fail(f"the operating point of {name}.sp fell back to a transient one")
     return text
 
 
@@ -81,15 +83,11 @@ for line in circuit:
     seed.append(line)
 seed += [".control", "set num_threads=1", "set filetype=ascii", "tran 1u 400u 380u",
          "write seed.raw", "quit 0", ".endc", ".end"]
-log = run("\n".join(top + seed) + "\n", "seed")
-if "Transient op" in log or "transient operating point" in log.lower():
-    fail("the seed's operating point fell back to a transient one")
+run("\n".join(top + seed) + "\n", "seed")
 
 state = read_last_point("seed.raw")
 nodesets = [f".nodeset v({name[2:-1]})={value:.9g}" for name, value in state.items()
             if name.startswith("v(") and "#" not in name and name not in ("v(ocv)", "v(cell)")]
 print(f"{len(nodesets)} nodesets from the wake-up seed at 400 us")
 
-text = run("\n".join(top + circuit + nodesets + analysis) + "\n", "loop")
-if "Transient op" in text or "transient operating point" in text.lower():
-    fail("the loop's operating point fell back to a transient one")
+run("\n".join(top + circuit + nodesets + analysis) + "\n", "loop")
