@@ -20,7 +20,7 @@ set num_threads=1
 save i(vsns) v(eoc) v(trk)
 
 * each wake-up is timed to within 10 % of its own final current, and the slowest is the figure;
-* a trickle wake-up at ss can take 240 us, so each case runs to 400 us
+* a trickle wake-up at ss can take 260 us, so each case runs to 400 us
 set twake = 0
 foreach vcell 3.7 2.8 4.1
   alter vocv dc = $vcell
