@@ -1,5 +1,5 @@
 # kinchg build: xschem netlists of the leaf cells, then the benches through signoff
-CELLS := kc_bias kc_opamp kc_rdiv kc_core kc_chain kc_det
+CELLS := kc_bias kc_opamp kc_rdiv kc_core kc_chain kc_det kc_track kc_uvlo
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -35,14 +35,16 @@ build/model/kinchg.osdi: model/kinchg.va
 	@mkdir -p build/model
 	openvaf model/kinchg.va -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-charge: netlists layout
+charge: netlists layout model
 	signoff sim signoff/kinchg.toml charge --corner tt
 
 pytest:
 	python3 -m pytest -q tests
 
+# four jobs at a time: with all eight cores busy every simulation takes about a third more CPU time
+SIGNOFF_JOBS ?= 4
 test: netlists layout model pytest
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build spec
@@ -60,6 +62,8 @@ plots: charge layout model
 	python3 doc/plot_detector.py build/plots/detector/spec/detector/tt/detector.dat doc/detector.png
 	signoff sim signoff/kinchg.toml wakeup --corner tt --samples 0 --out build/plots/wakeup
 	python3 doc/plot_wakeup.py build/plots/wakeup/spec/wakeup/tt/wakeup.dat doc/wakeup.png
+	signoff sim signoff/kinchg.toml track --corner tt --samples 0 --out build/plots/track
+	python3 doc/plot_track.py build/plots/track/spec/track/tt/track.dat doc/track.png
 	signoff sim signoff/kinchg.toml agree --corner tt --samples 0 --out build/plots/agree
 	python3 doc/plot_transfer.py build/plots/agree/spec/agree/tt/model_float.dat \
 	    build/plots/agree/spec/agree/tt/transistor_float.dat doc/transfer.png
@@ -79,7 +83,7 @@ plots: charge layout model
 # judges them, and the target fails if any corner missed a row or could not run
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_passive_low ff_passive_high
 CROSSING_BENCHES := buffer detector current wakeup drain powerdown float charge
-crossings: netlists layout
+crossings: netlists layout model
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@failed=""; for corner in $(CROSSING_CORNERS); do \

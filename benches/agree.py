@@ -7,6 +7,12 @@ import simrun
 def float_deck(top, circuit, control, record):
     """The float bench on the given top, also writing its ramp as a record for the datasheet's transfer plot."""
     end = next(i for i, line in enumerate(control) if line.startswith(".endc"))
+    saves = [i for i, line in enumerate(control) if line.startswith("save ")]
+    if len(saves) != 1:
+        raise simrun.SimulationError("the float bench has no single save line")
+    # the transfer plot reads drive.inc's node vin, which is the pin's voltage until the bench regulator engages
+    control = list(control)
+    control[saves[0]] += " v(vin)"
     write = ["set wr_singlescale", "set wr_vecnames", f"wrdata {record} v(bat) i(vsns) v(eoc) v(vin)"]
     return "\n".join(top + [""] + circuit + control[:end] + write + control[end:]) + "\n"
 

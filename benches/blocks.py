@@ -14,6 +14,9 @@ BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
 KEYS = ("kref", "it_a", "ktrk", "kappa", "lnr", "keoc", "krearm", "g", "g_low", "vdet_fall", "vdet_rise",
         "idet_a", "iq_a")
+PASS_KEYS = ("kpass", "vpass")
+UVLO_KEYS = ("kfloor_rise", "kfloor_fall", "vok_rise", "vok_fall")
+TRACK_KEYS = ("v_hr", "v_floor")
 FIT_RANGE = (0.05, 0.8)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -24,6 +27,30 @@ RAMP_LOW, RAMP_HIGH, RAMP_RATE = -0.14, 0.02, 10.0
 # each EOC edge kicks CG within a few nanoseconds, so I_OUT is read this far ahead of the edge
 EDGE_LEAD = 1e-6
 V_REF_DRIVE = 4.2
+
+# pass device: VIN - BAT levels at the chain's full drive, the first at the corner's VIN for reference
+PASS_CELL = 3.7
+PASS_LEVELS = (1.0, 0.8, 0.6, 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.12)
+PASS_FIRST, PASS_HOLD, PASS_READ = 300e-6, 100e-6, 30e-6
+# the loss must exceed this share of full current at a level for that level to enter the fit
+PASS_LOSS_MIN = 3e-3
+
+# kc_track: cells held above and below the knee of max(BAT + V_HR, V_FLOOR)
+TRACK_LOW, TRACK_HIGH = (2.6, 3.0), (3.8, 4.0, 4.2)
+TRACK_FIRST, TRACK_HOLD, TRACK_READ = 400e-6, 200e-6, 50e-6
+# 2*VSET still rises about 17 mV from 2.6 to 3.0 V at tt as the cell nears the knee
+TRACK_SPREAD = 0.03
+
+# UVLO: VIN ramps at 0.2 V/ms from its foot to its top and back, against a low cell for the floor and a
+# 3.7 V cell for V_OK, whose foot lies above the floor
+UVLO_RATE = 200.0
+UVLO_FLOOR = (2.5, 3.3, 3.9)
+UVLO_CELL = (3.7, 3.75, 4.3)
+
+# kc_bias's mirror copies, each tied to VIN unless a run feeds a block from it
+BIAS_COPIES = ("IBOA", "IBCORE", "IBDET", "IBCHAIN")
+CHAIN_NETS = {"VIN": "vin", "VSS": "0", "BAT": "bat", "CG": "cg", "EOC": "eoc", "CHG": "chg", "EN": "en", "IB": "ib",
+              "WELL": "well"}
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 
@@ -133,6 +160,73 @@ def fit_atanh(differences, ratios, thermal_voltage, low=FIT_RANGE[0], high=FIT_R
     return slope, y_mean - slope * x_mean
 
 
+def fit_pass(vsd, shares, loss_min=PASS_LOSS_MIN):
+    """Least-squares kpass and vpass of share = 1 - kpass*exp(-vsd/vpass), with the worst error of the law over
+    every point. A pass device that loses no current gives kpass = 0."""
+    if len(vsd) != len(shares) or len(vsd) < 3:
+        raise BlockError(f"{len(vsd)} pass levels and {len(shares)} shares, need 3 of each")
+    if any(not 0 < share < 1.05 for share in shares):
+        raise BlockError(f"pass current shares {', '.join(f'{s:.4g}' for s in shares)} lie outside 0 to 1.05")
+    losses = [1 - share for share in shares]
+    if max(losses) <= loss_min:
+        return 0.0, 0.1, max(abs(loss) for loss in losses)
+    if sum(1 for loss in losses if loss > loss_min) < 3:
+        raise BlockError(f"fewer than 3 pass levels lose more than {loss_min:g} of full current")
+
+    # for each vpass the best kpass is linear, so only vpass is searched: a log grid, then golden sections
+    def fit(vpass):
+        terms = [math.exp(-v / vpass) for v in vsd]
+        kpass = sum(loss * term for loss, term in zip(losses, terms)) / sum(term * term for term in terms)
+        return sum((loss - kpass * term) ** 2 for loss, term in zip(losses, terms)), kpass
+
+    grid = [0.005 * 1.01 ** n for n in range(700)]
+    best = min(range(len(grid)), key=lambda n: fit(grid[n])[0])
+    if best in (0, len(grid) - 1):
+        raise BlockError(f"the pass law's vpass runs to the end of its search at {grid[best]:.4g} V")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(left)[0] < fit(right)[0]:
+            high = right
+        else:
+            low = left
+    vpass = (low + high) / 2
+    kpass = fit(vpass)[1]
+    if not kpass > 0:
+        raise BlockError(f"the pass loss grows with VSD (kpass {kpass:.4g})")
+    error = max(abs(1 - kpass * math.exp(-v / vpass) - share) for v, share in zip(vsd, shares))
+    return kpass, vpass, error
+
+
+def read_track(bat_levels, vset_levels, low=len(TRACK_LOW), spread=TRACK_SPREAD):
+    """V_FLOOR from 2*VSET at the first low levels and V_HR from 2*VSET - BAT at the rest."""
+    if len(bat_levels) != len(vset_levels) or not 0 < low < len(bat_levels):
+        raise BlockError(f"{len(bat_levels)} cell levels and {len(vset_levels)} VSET levels for {low} low ones")
+    floors = [2 * vset for vset in vset_levels[:low]]
+    rooms = [2 * vset - bat for bat, vset in zip(bat_levels[low:], vset_levels[low:])]
+    for name, values in (("2*VSET at low cells", floors), ("2*VSET - BAT at high cells", rooms)):
+        if max(values) - min(values) > spread:
+            raise BlockError(f"{name} moves from {min(values):.4g} to {max(values):.4g} V, more than {spread:g} V")
+    v_floor, v_hr = sum(floors) / len(floors), sum(rooms) / len(rooms)
+    if not 0 < v_hr < 2 or not 2 < v_floor < 5:
+        raise BlockError(f"VSET law reads V_HR {v_hr:.4g} V and V_FLOOR {v_floor:.4g} V")
+    return v_hr, v_floor
+
+
+def read_trips(times, vin, en, start, top, stop, what):
+    """VIN where EN (at VIN's level) rises on the way up from start to top and falls on the way back to stop."""
+    level = [e / v if v > 0 else 0.0 for e, v in zip(en, vin)]
+    if interpolate(times, level, start) > 0.5:
+        raise BlockError(f"EN is high at the foot of the {what} ramp")
+    rises = [t for t in crossings(times, level, 0.5, True) if start < t <= top]
+    falls = [t for t in crossings(times, level, 0.5, False) if top < t <= stop]
+    if len(rises) != 1 or len(falls) != 1:
+        raise BlockError(f"EN rose {len(rises)} times on the {what} ramp up and fell {len(falls)} times on the way "
+                         "down, expected once each")
+    return rises[0], falls[0]
+
+
 def resample(times, values, start, stop, count):
     step = (stop - start) / (count - 1)
     return [interpolate(times, values, start + n * step) for n in range(count)]
@@ -174,15 +268,55 @@ def unit_diode(prefix, drain, gate):
     return [nfet(prefix + "a", drain, gate, middle, 0.42, 20), nfet(prefix + "b", middle, gate, "0", 0.42, 20)]
 
 
-def bias(iboa="vin", ibcore="vin", ibdet="vin", ibchain="vin"):
-    """kc_bias with its pins driven as on the chip; copies that feed no block in a run are tied to VIN."""
+def subckt_ports(netlist, cell):
+    """Port names of a subcircuit in a netlist file, or None where the file does not define it."""
+    lines = Path(netlist).read_text().split("\n")
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            ports = words[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return [port.upper() for port in ports if "=" not in port]
+    return None
+
+
+def instance(netlist, cell, name, nets):
+    """An instance line of a cell in the netlist, its nodes taken by port name from nets, which must name
+    exactly the cell's ports."""
+    ports = subckt_ports(netlist, cell)
+    if ports is None:
+        raise BlockError(f"no {cell} in the netlist")
+    if len(set(ports)) != len(ports):
+        raise BlockError(f"{cell} names a port twice: {' '.join(ports)}")
+    missing = [port for port in ports if port not in nets]
+    extra = [port for port in nets if port not in ports]
+    if missing or extra:
+        raise BlockError(f"{cell} has ports {' '.join(ports)}, the block runs drive {' '.join(nets)}")
+    return " ".join([name] + [nets[port] for port in ports] + [cell])
+
+
+def bias(netlist, cell, vin="{vdd}", **copies):
+    """kc_bias and kc_uvlo with their pins driven as on the chip, the UVLO against the given cell node.
+    Copies that feed no block in a run are tied to VIN."""
+    nets = {"VIN": "vin", "VSS": "0", "IBIAS": "ibias", "VBG": "vbg", "PD": "pd", "CHEN": "chen", "EN": "en",
+            "ENB": "enb", "CHG": "chg", "UTAP": "utap"}
+    nets.update({port: "vin" for port in BIAS_COPIES})
+    for copy, net in copies.items():
+        if copy.upper() not in BIAS_COPIES:
+            raise BlockError(f"kc_bias has no copy {copy}")
+        nets[copy.upper()] = net
+    uvlo_nets = {"VIN": "vin", "VSS": "0", "BAT": cell, "IBIAS": "ibias", "PD": "pd", "UTAP": "utap"}
     return [
-        "vvin vin 0 {vdd}",
+        f"vvin vin 0 {vin}",
         "vbg0 vbg0 0 1.2", "rbg vbg0 vbg 10k", "cbg vbg 0 1p",
         "iibias 0 ibias 100n", "ribias ibias 0 1g", "cibias ibias 0 1p",
         "vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)", "rpd pd0 pd 1k",
         "vchen0 chen0 0 {vdd}", "rchen chen0 chen 1k",
-        f"xbias vin 0 ibias vbg pd chen en enb chg {iboa} {ibcore} {ibdet} {ibchain} kc_bias",
+        instance(netlist, "kc_bias", "xbias", nets),
+        instance(netlist, "kc_uvlo", "xuvlo", uvlo_nets),
         "cen en 0 50f",
     ]
 
@@ -190,8 +324,10 @@ def bias(iboa="vin", ibcore="vin", ibdet="vin", ibchain="vin"):
 # blocks
 
 def reference(header, netlist, vdd):
-    circuit = bias(iboa="iboa") + [
-        "xref vin 0 vbg vref iboa enb kc_refbuf",
+    circuit = bias(netlist, "cell", iboa="iboa") + [
+        "vcell cell 0 3.7",
+        instance(ROOT / "spice/kc_refbuf.spice", "kc_refbuf", "xref",
+                 {"VIN": "vin", "VSS": "0", "VBG": "vbg", "VREF": "vref", "IB": "iboa", "ENB": "enb"}),
         "cvref vref 0 30f",
     ]
     wave = simulate("reference", "kc_bias and kc_refbuf", header, netlist, vdd, ["spice/kc_refbuf.spice"], circuit,
@@ -211,11 +347,12 @@ def core(header, netlist, vdd, temp):
             f"{ramp:.6g} {low:.6g} {top:.6g} {high:.6g} {stop:.6g} {low:.6g})")
     trk = f"pwl(0 0 {wake:.6g} 0 {wake + 1e-6:.6g} 2.8 {trickle:.6g} 2.8 {trickle + 1e-6:.6g} 0)"
     # I_T follows kc_bias's copy of IBIAS, which runs about 3 % below an ideal 100 nA in parallel with 1 Gohm
-    circuit = bias(ibcore="ib") + [
+    circuit = bias(netlist, "bats", ibcore="ib") + [
         f"vref0 ref0 0 {V_REF_DRIVE}", "rref ref0 ref 1k",
         f"vbats0 bats0 0 {bats}", "rbats bats0 bats 2",
         f"vtrk trk 0 {trk}",
-        "xcore vin 0 ref bats trk ib en eoc cg kc_core",
+        instance(netlist, "kc_core", "xcore", {"VIN": "vin", "VSS": "0", "REF": "ref", "BATS": "bats", "TRK": "trk",
+                                               "IB": "ib", "EN": "en", "EOC": "eoc", "CG": "cg"}),
         "xcg cg 0 sky130_fd_pr__cap_mim_m3_1 W=74 L=74 MF=1",
         "xeoc eoc 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1",
         # I_OUT is read by a copy of the core's own output diode, gated by CG with its drain held at the
@@ -262,7 +399,7 @@ def core(header, netlist, vdd, temp):
 def chain(header, netlist, vdd, it_a):
     # I_OUT = I_T with the cell at 3.7 V, then I_T/10 at 4.2 V
     step, stop = 300e-6, 600e-6
-    circuit = bias(ibchain="ib") + [
+    circuit = bias(netlist, "bat", ibchain="ib") + [
         f"iout vin o pwl(0 {it_a:.6g} {step:.6g} {it_a:.6g} {step + 1e-6:.6g} {it_a / 10:.6g})",
         *unit_diode("mo", "o", "cg"),
         nfet("mf", "vin", "o", "cg", 4, 1),
@@ -273,7 +410,7 @@ def chain(header, netlist, vdd, it_a):
         "veoc eoc 0 0",
         f"vocv ocv 0 pwl(0 3.7 {step:.6g} 3.7 {step + 1e-6:.6g} 4.2)",
         "vsns cell ocv 0", "rs bat cell 2",
-        "xchain vin 0 bat cg eoc chg en ib well kc_chain",
+        instance(netlist, "kc_chain", "xchain", CHAIN_NETS),
     ]
     wave = simulate("chain", "kc_chain", header, netlist, vdd, [], circuit, ["i(vsns)"], "tran 0.5u 600u 0 1u")
     full = settled_mean(wave["time"], wave["i(vsns)"], step - 50e-6, step, 2e-3, "chain current at I_T")
@@ -281,12 +418,107 @@ def chain(header, netlist, vdd, it_a):
     return {"g": full / it_a, "g_low": low / (it_a / 10)}
 
 
+def pass_loss(header, netlist, vdd, it_a):
+    # EN, CHG and IB are driven directly, because kc_uvlo would switch EN off near 0.15 V of VSD, below the
+    # levels the law needs
+    starts = [0.0] + [PASS_FIRST + n * PASS_HOLD for n in range(len(PASS_LEVELS))]
+    stop = starts[-1] + PASS_HOLD
+    points = [f"0 {vdd:.6g}"]
+    for start, level in zip(starts[1:], PASS_LEVELS):
+        points += [f"{start:.6g} {points[-1].split()[1]}", f"{start + 1e-6:.6g} {PASS_CELL + level:.6g}"]
+    circuit = [
+        f"vvin vin 0 pwl({' '.join(points)})",
+        "een en 0 vin 0 1", "echg chg 0 vin 0 1",
+        "iib ib 0 100n", "rib ib 0 1g",
+        f"iout vin o {it_a:.6g}",
+        *unit_diode("mo", "o", "cg"),
+        nfet("mf", "vin", "o", "cg", 4, 1),
+        "ifol cg 0 1u",
+        "xco o 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1",
+        "ccg cg 0 50f",
+        "veoc eoc 0 0",
+        f"vocv ocv 0 {PASS_CELL}",
+        "vsns cell ocv 0", "rs bat cell 2",
+        instance(netlist, "kc_chain", "xchain", CHAIN_NETS),
+    ]
+    wave = simulate("pass", "kc_chain at low VSD", header, netlist, vdd, [], circuit,
+                    ["i(vsns)", "v(vin)", "v(bat)"], f"tran 0.5u {stop:.6g} 0 1u")
+    times = wave["time"]
+    holds = [PASS_FIRST] + [PASS_HOLD] * len(PASS_LEVELS)
+    current = [settled_mean(times, wave["i(vsns)"], start + hold - PASS_READ, start + hold, 2e-3,
+                            f"pass current at level {n + 1}") for n, (start, hold) in enumerate(zip(starts, holds))]
+    vsd = [mean(times, [v - b for v, b in zip(wave["v(vin)"], wave["v(bat)"])], start + hold - PASS_READ,
+                start + hold) for start, hold in zip(starts, holds)]
+    if not current[0] > 0:
+        raise BlockError(f"the chain delivers {current[0]:.4g} A at full VSD")
+    shares = [i / current[0] for i in current[1:]]
+    for v, share in zip(vsd[1:], shares):
+        print(f"pass at {v:.3f} V: {share:.4f} of full current")
+    kpass, vpass, error = fit_pass(vsd[1:], shares)
+    return {"kpass": kpass, "vpass": vpass, "pass_fit_error": error}
+
+
+def track(header, netlist, vdd):
+    levels = TRACK_LOW + TRACK_HIGH
+    starts = [TRACK_FIRST + n * TRACK_HOLD for n in range(len(levels) - 1)]
+    points = [f"0 {levels[0]}"]
+    for start, level in zip(starts, levels[1:]):
+        points += [f"{start:.6g} {points[-1].split()[1]}", f"{start + 1e-6:.6g} {level}"]
+    stop = starts[-1] + TRACK_HOLD
+    # kc_track mirrors its own 100 nA from the IBIAS line of kc_bias's diode, and the UVLO sets EN and ENB
+    circuit = bias(netlist, "bat") + [
+        f"vocv ocv 0 pwl({' '.join(points)})",
+        "vsns cell ocv 0", "rs bat cell 2",
+        instance(netlist, "kc_track", "xtrack", {"VIN": "vin", "VSS": "0", "BAT": "bat", "VBG": "vbg", "EN": "en",
+                                                 "ENB": "enb", "IBIAS": "ibias", "VSET": "vset"}),
+        "rvset vset 0 1meg", "cvset vset 0 10p",
+    ]
+    wave = simulate("track", "kc_track", header, netlist, vdd, [], circuit, ["v(bat)", "v(vset)"],
+                    f"tran 0.5u {stop:.6g} 0 2u")
+    times = wave["time"]
+    ends = [TRACK_FIRST] + [start + TRACK_HOLD for start in starts]
+    bat = [settled_mean(times, wave["v(bat)"], end - TRACK_READ, end, 2e-3, "cell") for end in ends]
+    vset = [settled_mean(times, wave["v(vset)"], end - TRACK_READ, end, 2e-3, f"VSET at {b:.2f} V")
+            for end, b in zip(ends, bat)]
+    for b, v in zip(bat, vset):
+        print(f"VSET at {b:.3f} V: {v:.4f} V")
+    v_hr, v_floor = read_track(bat, vset)
+    return {"v_hr": v_hr, "v_floor": v_floor}
+
+
+def uvlo(header, netlist, vdd):
+    values = {}
+    for name, (cell, low, high) in (("floor", UVLO_FLOOR), ("cell", UVLO_CELL)):
+        start = 300e-6
+        top = start + (high - low) / UVLO_RATE
+        stop = top + (high - low) / UVLO_RATE
+        vin = f"pwl(0 {low} {start:.6g} {low} {top:.6g} {high} {stop:.6g} {low})"
+        circuit = bias(netlist, "bat", vin=vin) + [f"vbat bat 0 {cell}"]
+        wave = simulate(f"uvlo_{name}", f"kc_bias and kc_uvlo against a {cell} V cell", header, netlist, vdd, [],
+                        circuit, ["v(vin)", "v(en)", "v(bat)", "v(vbg)"], f"tran 1u {stop:.6g} 0 2u")
+        values.update(uvlo_trips(name, wave, start, top, stop))
+    return values
+
+
+def uvlo_trips(name, wave, start, top, stop):
+    """The floor trips as ratios to VBG, or the V_OK trips as VIN above the cell, from one UVLO ramp."""
+    times = wave["time"]
+    rise, fall = read_trips(times, wave["v(vin)"], wave["v(en)"], start, top, stop, name)
+    rise_vin, fall_vin = (interpolate(times, wave["v(vin)"], at) for at in (rise, fall))
+    if name == "floor":
+        vbg = settled_mean(times, wave["v(vbg)"], start, stop, 1e-3, "VBG")
+        return {"kfloor_rise": rise_vin / vbg, "kfloor_fall": fall_vin / vbg}
+    return {"vok_rise": rise_vin - interpolate(times, wave["v(bat)"], rise),
+            "vok_fall": fall_vin - interpolate(times, wave["v(bat)"], fall)}
+
+
 def detector(header, netlist, vdd):
     # 3.7 V for the supply current, then 3.2 -> 2.8 -> 3.2 V at 0.2 V/ms as the detector bench ramps
-    circuit = bias(ibdet="ib") + [
+    circuit = bias(netlist, "bat", ibdet="ib") + [
         "vocv ocv 0 pwl(0 3.7 0.3m 3.7 0.4m 3.2 0.6m 3.2 2.6m 2.8 4.6m 3.2)",
         "vsns cell ocv 0", "rs bat cell 2",
-        "xdet bat 0 vbg en ib trk kc_det",
+        instance(netlist, "kc_det", "xdet", {"BAT": "bat", "VSS": "0", "VBG": "vbg", "EN": "en", "IB": "ib",
+                                             "TRK": "trk"}),
         # TRK pin and wire
         "ctrk trk 0 0.13p",
     ]
@@ -335,18 +567,24 @@ def extract(header, netlist, vdd, temp, workdir):
     values.update(chain(header, netlist, vdd, values["it_a"]))
     values.update(detector(header, netlist, vdd))
     values.update(quiescent(header, netlist, vdd, values["idet_a"]))
-    missing = [key for key in KEYS if not math.isfinite(values.get(key, math.nan))]
+    values.update(pass_loss(header, netlist, vdd, values["it_a"]))
+    values.update(uvlo(header, netlist, vdd))
+    values.update(track(header, netlist, vdd))
+
+    names = KEYS + PASS_KEYS + UVLO_KEYS + TRACK_KEYS
+    missing = [key for key in names if not math.isfinite(values.get(key, math.nan))]
     if missing:
         raise BlockError(f"no value for {', '.join(missing)}")
     return values
 
 
 def for_corner(env):
-    """The parameters at the corner that signoff hands a command bench, also printed as its figures."""
+    """The model's parameters at the corner that signoff hands a command bench, printed as its figures with
+    the fit error of the pass law."""
     values = extract(env["header"], env["netlist"], env["vdd"], env["temp"], env["dir"])
-    for key in KEYS:
+    for key in KEYS + PASS_KEYS + ("pass_fit_error",) + UVLO_KEYS + TRACK_KEYS:
         print(f"{key} = {values[key]:.6g}")
-    return values
+    return {key: values[key] for key in KEYS + PASS_KEYS + UVLO_KEYS + TRACK_KEYS}
 
 
 def main():

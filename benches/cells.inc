@@ -5,6 +5,8 @@
 .include ../build/xschem/kc_core.spice
 .include ../build/xschem/kc_chain.spice
 .include ../build/xschem/kc_det.spice
+.include ../build/xschem/kc_track.spice
+.include ../build/xschem/kc_uvlo.spice
 .include ../spice/kc_refbuf.spice
 .include ../spice/kc_charger.spice
 .include ../spice/kinchg.spice

@@ -11,7 +11,7 @@ vsns bat batr 0
 rs batr cell 2
 ccell cell 0 1u
 .ic v(cell)=2.8
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control

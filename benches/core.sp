@@ -3,12 +3,12 @@ kc_core alone: input offset at which EOC fires, the core's share of the float er
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/kc_core.spice
 
-* REF as the buffer drives it, BATS ramping 4.17 to 4.23 V at 10 mV/ms after the wake-up, slow enough
+* REF as the buffer drives it, BATS ramping 4.185 to 4.22 V at 10 mV/ms after the wake-up, slow enough
 * that the comparator delay on the ramp stays well under a millivolt
 vvin vin 0 {vdd}
 vref0 ref0 0 4.2
 rref ref0 ref 1k
-vbats0 bats0 0 pwl(0 4.17 0.6m 4.17 6.6m 4.23)
+vbats0 bats0 0 pwl(0 4.185 0.6m 4.185 4.1m 4.22)
 rbats bats0 bats 2
 * IB is a 100 nA copy that kc_bias sinks, with its 1 Gohm output resistance
 iib ib 0 100n
@@ -26,7 +26,7 @@ xeoc eoc 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 .control
 set num_threads=1
 save v(eoc) v(vin) v(bats) v(ref)
-tran 1u 6.6m 0 2u
+tran 1u 4.1m 0 10u
 let eocn = v(eoc)/v(vin)
 meas tran vfire find v(bats) when eocn=0.5 rise=1 td=0.6m
 meas tran vref find v(ref) when eocn=0.5 rise=1 td=0.6m

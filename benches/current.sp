@@ -3,27 +3,31 @@ kinchg trickle and constant current at four cell voltages
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
 .include drive.inc
+.param tengage=1200u
+.include regulator.inc
 
 * wake at 2.8 V, then step the cell through 3.1, 3.55 and 4.0 V; the trickle wake-up takes up to about
-* 300 us at ss, so the trickle current is read from 560 to 600 us
+* 300 us at ss, so the trickle current is read from 560 to 600 us; from 1200 us the bench regulator tracks
+* the cell, which steps back down through 3.55, 3.1 and 2.8 V, each step long enough for the regulator's lag
 vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 rpd pd0 pd 1k
-vocv ocv 0 pwl(0 2.8 600u 2.8 610u 3.1 800u 3.1 810u 3.55 1000u 3.55 1010u 4.0 1200u 4.0)
+vocv ocv 0 pwl(0 2.8 600u 2.8 610u 3.1 800u 3.1 810u 3.55 1000u 3.55 1010u 4.0 1800u 4.0 1810u 3.55
++ 2300u 3.55 2310u 3.1 2700u 3.1 2710u 2.8 3100u 2.8)
 vsns cell ocv 0
 rs bat cell 2
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vinp 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control
 set num_threads=1
-save i(vsns) v(vin) xdut.xcharger.well v(eoc)
-tran 0.2u 1200u 0 1u
+save i(vsns) v(vinp) xdut.xcharger.well v(eoc)
+tran 0.2u 3100u 0 5u
 meas tran i28 avg i(vsns) from=560u to=600u
 meas tran i31 avg i(vsns) from=760u to=800u
 meas tran i355 avg i(vsns) from=960u to=1000u
 meas tran i40 avg i(vsns) from=1160u to=1200u
 meas tran dwell avg v(xdut.xcharger.well) from=960u to=1000u
-meas tran dvin avg v(vin) from=960u to=1000u
+meas tran dvin avg v(vinp) from=960u to=1000u
 let itrickle_ma = i28*1000
 let icc31 = i31*1000
 let icc355 = i355*1000
@@ -54,5 +58,21 @@ echo "icc_max_ma = $&icc_max_ma"
 * EOC must stay low through the trickle step (TRK falls near 3.04 V)
 meas tran eoc_peak_v max v(eoc) from=550u to=1200u
 echo "eoc_peak_v = $&eoc_peak_v"
+
+* tracked, VIN on the regulator
+meas tran t40 avg i(vsns) from=1760u to=1800u
+meas tran t355 avg i(vsns) from=2260u to=2300u
+meas tran t31 avg i(vsns) from=2660u to=2700u
+meas tran t28 avg i(vsns) from=3060u to=3100u
+meas tran hr40 avg v(vinp) from=1760u to=1800u
+let track_icc40 = t40*1000
+let track_icc355 = t355*1000
+let track_icc31 = t31*1000
+let track_itrickle_ma = t28*1000
+echo "track_icc_ma = $&track_icc40"
+echo "track_icc_ma = $&track_icc355"
+echo "track_icc_ma = $&track_icc31"
+echo "track_itrickle_ma = $&track_itrickle_ma"
+echo "track_vin40_v = $&hr40"
 .endc
 .end

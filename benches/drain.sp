@@ -13,10 +13,12 @@ rpd pd 0 1k
 rchen chen 0 1k
 ceoc eoc 0 0.1p
 ctrk trk 0 0.1p
+rvset vset 0 1meg
+cvset vset 0 10p
 vocv ocv 0 3.7
 vsns cell ocv 0
 rs bat cell 2
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control

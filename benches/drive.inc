@@ -12,3 +12,6 @@ vchen0 chen0 0 {vdd}
 rchen chen0 chen 1k
 ceoc eoc 0 0.1p
 ctrk trk 0 0.1p
+* the link regulator's input on VSET
+rvset vset 0 1meg
+cvset vset 0 10p

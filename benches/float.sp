@@ -3,43 +3,50 @@ kinchg float voltage, end of charge and re-arm on a slow cell ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
 .include drive.inc
+.param tengage=5.3m
+.include regulator.inc
 
-* ramp 4.10 -> 4.26 V at s = 80 mV/ms, down again, then up at s/2 and down
+* wake at 4.17 V, up to 4.23 V at s = 80 mV/ms, down past the re-arm to 4.12 V, up at s/2 from 4.16 V,
+* then down to 4.18 V; the ramps span only the trips, so each reading still starts 30 mV or more away.
+* From 5.3 ms the bench regulator tracks the cell: down past the re-arm, and up at s/2 from 4.17 V
 vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
 rpd pd0 pd 1k
-vocv ocv 0 pwl(0 4.10 0.3m 4.10 2.3m 4.26 4.3m 4.10 8.3m 4.26 9.3m 4.18)
+vocv ocv 0 pwl(0 4.17 0.3m 4.17 1.05m 4.23 2.425m 4.12 2.925m 4.16 4.675m 4.23 5.3m 4.18 5.5m 4.12
++ 5.65m 4.17 6.9m 4.22)
 vsns cell ocv 0
 rs bat cell 2
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vinp 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control
 set num_threads=1
-save i(vsns) v(bat) v(eoc) v(vin)
-tran 0.5u 9.3m 0 2u
+save i(vsns) v(bat) v(eoc) v(vinp)
+tran 0.5u 6.9m 0 10u
 * EOC swings 0 to VIN, so each edge is read at half of VIN
-let eocn = v(eoc)/v(vin)
+let eocn = v(eoc)/v(vinp)
 * first ramp at s; the first rising edge is the first end of charge
 meas tran tf1 when eocn=0.5 rise=1
 meas tran vf1 find v(bat) when eocn=0.5 rise=1
 * edges are found by time window: the re-arm is the first fall on the way down from 4.26 V, the second end of
 * charge the first rise on the ramp at s/2, so an extra edge cannot pose as either
-meas tran tr1 when eocn=0.5 fall=1 td=2.3m
-meas tran vr1 find v(bat) when eocn=0.5 fall=1 td=2.3m
-meas tran tf2 when eocn=0.5 rise=1 td=4.3m
-meas tran vf2 find v(bat) when eocn=0.5 rise=1 td=4.3m
+meas tran tr1 when eocn=0.5 fall=1 td=1.05m
+meas tran vr1 find v(bat) when eocn=0.5 fall=1 td=1.05m
+meas tran tf2 when eocn=0.5 rise=1 td=2.925m
+meas tran vf2 find v(bat) when eocn=0.5 rise=1 td=2.925m
 let tbefore = tf2-2u
 meas tran ie find i(vsns) at=$&tbefore
 let tafter = tf2+20u
-meas tran ioff max i(vsns) from=$&tafter to=8.3m
-* EOC edges after the wake-up: the two ends of charge and the re-arm, exactly 3
+meas tran ioff max i(vsns) from=$&tafter to=4.675m
+* EOC edges after the wake-up and before the regulator engages: the two ends of charge and the re-arm, exactly 3
 let eochigh = eocn gt 0.5
 let n = length(eochigh)
 let rest = eochigh[1,n-1]
 let prev = eochigh[0,n-2]
 let steps = abs(rest - prev)
-let after = time[1,n-1] gt 0.1m
+let after = (time[1,n-1] gt 0.1m)*(time[1,n-1] lt 5.3m)
 let eoc_edges = mean(steps*after)*(n-1)
+let tracked = time[1,n-1] ge 5.3m
+let track_edges = mean(steps*tracked)*(n-1)
 let vfloat_v = vf2
 let shift_mv = abs(vf2-vf1)*1000
 let ieoc_ma = ie*1000
@@ -58,5 +65,19 @@ echo "ioff_ua = $&ioff_ua"
 echo "rearm_mv = $&rearm_mv"
 echo "icell_after_ua = $&icell_after_ua"
 echo "eoc_edges = $&eoc_edges"
+
+* tracked: the re-arm on the way down, then the end of charge on the s/2 ramp with VIN on the regulator
+meas tran tf3 when eocn=0.5 rise=1 td=5.65m
+meas tran vf3 find v(bat) when eocn=0.5 rise=1 td=5.65m
+let tbefore3 = tf3-2u
+meas tran ie3 find i(vsns) at=$&tbefore3
+meas tran vin3 find v(vinp) at=$&tbefore3
+let track_float_v = vf3
+let track_eoc_ma = ie3*1000
+let track_headroom_v = vin3-vf3
+echo "track_float_v = $&track_float_v"
+echo "track_eoc_ma = $&track_eoc_ma"
+echo "track_headroom_v = $&track_headroom_v"
+echo "track_edges = $&track_edges"
 .endc
 .end

@@ -12,7 +12,7 @@ vocv ocv 0 4.14
 locv ocv cell 1e12
 ccell cell 0 4.7u
 rs bat cell 0.5
-xdut vin 0 bat bats vbg ibias pd chen eoc trk kc_charger
+xdut vin 0 bat bats vbg ibias pd chen eoc trk vset kc_charger
 
 * Tian probe: series source with its plus side on the sense input, shunt current into the sense input
 vprb bats bat dc 0 ac 1

@@ -9,7 +9,7 @@ rpd pd0 pd 1k
 vocv ocv 0 3.7
 vsns cell ocv 0
 rs bat cell 2
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("spice/kc_refbuf.spice", "spice/kc_charger.spice", "spice/kinchg.spice")
+MODEL_PINS = 10
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -109,19 +110,31 @@ def transistor_top(env, title):
     return top
 
 
-def model_top(env, title, parameters):
-    """Title, corner and the behavioural model with the given parameters, as model card kcm."""
+def model_top(env, title, parameters, supply=True):
+    """Title, corner and the behavioural model with the given parameters, as model card kcm. Without supply,
+    the pin drives leave out VIN's source so that a deck can bring its own."""
     card = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
-    return [f"* {title} at {env['corner']}", f".include {env['header']}", f".param vdd={env['vdd']}",
-            f".model kcm kinchg {card}", f".include {ROOT / 'benches/drive.inc'}"]
+    top = [f"* {title} at {env['corner']}", f".include {env['header']}", f".param vdd={env['vdd']}",
+           f".model kcm kinchg {card}"]
+    if supply:
+        return top + [f".include {ROOT / 'benches/drive.inc'}"]
+    drive = (ROOT / "benches/drive.inc").read_text().splitlines()
+    kept = [line for line in drive if not line.lower().startswith(("vvin ", ".param vsag"))]
+    if len(kept) != len(drive) - 2:
+        raise SimulationError("drive.inc has no single VIN source and sag level to leave out")
+    return top + kept
 
 
 def as_model(circuit):
-    """The circuit with its kinchg instance replaced by the model."""
+    """The circuit with its kinchg instance replaced by the model, which has the macro's pins in its order."""
     swapped = []
     for line in circuit:
         if line.lower().startswith("xdut ") and line.split()[-1] == "kinchg":
-            line = "n" + line[1:].rsplit(None, 1)[0] + " kcm"
+            words = line.split()
+            nodes = words[1:-1]
+            if len(nodes) != MODEL_PINS:
+                raise SimulationError(f"the kinchg instance has {len(nodes)} nodes, the model {MODEL_PINS}")
+            line = " ".join(["n" + words[0][1:]] + nodes + ["kcm"])
         swapped.append(line)
     if swapped == circuit:
         raise SimulationError("no kinchg instance xdut in the bench")

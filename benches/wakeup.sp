@@ -12,7 +12,7 @@ rpd pd0 pd 1k
 vocv ocv 0 {vocv}
 vsns cell ocv 0
 rs bat cell 2
-xdut vin 0 bat vbg ibias pd chen eoc trk kinchg
+xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg
 
 .options method=gear
 .control
@@ -20,16 +20,22 @@ set num_threads=1
 save i(vsns) v(eoc) v(trk)
 
 * each wake-up is timed to within 10 % of its own final current, and the slowest is the figure;
-* a trickle wake-up at ss can take 260 us, so each case runs to 400 us
+* a trickle wake-up at ss can take 260 us, so that case runs to 400 us and the others to 200 us
 set twake = 0
 foreach vcell 3.7 2.8 4.1
   alter vocv dc = $vcell
-  tran 0.1u 400u 0 0.2u
-  meas tran ifinal avg i(vsns) from=380u to=400u
+  set tstop = 200u
+  if $vcell = 2.8
+    set tstop = 400u
+  end
+  tran 0.1u $tstop 0 1u
+  let tend = time[length(time)-1]
+  let tavg = tend-20u
+  meas tran ifinal avg i(vsns) from=$&tavg to=$&tend
   let lo = 0.9*ifinal
   let hi = 1.1*ifinal
   meas tran t90 when i(vsns)=lo rise=last
-  meas tran imax max i(vsns) from=10u to=400u
+  meas tran imax max i(vsns) from=10u to=$&tend
   let t_case = t90
   * overshoot past 10 % counts until the current falls back inside the band
   if imax > hi
@@ -57,14 +63,14 @@ echo "t_wake_us = $twake"
 * restarts near float must resume charging: a wake-up at 4.18 V, and at 4.18 V a VIN sag to 4.0 V for
 * 40 us with PD low, which the UVLO turns into a fresh wake-up, and a 5 us PD pulse
 alter vocv dc = 4.18
-tran 0.1u 300u 0 0.2u
+tran 0.1u 300u 0 1u
 meas tran iwake418 avg i(vsns) from=280u to=300u
 let iwake418_ma = iwake418*1000
 set iwake = "$&iwake418_ma"
 alterparam vsag = 4.0
 reset
 alter vocv dc = 4.18
-tran 0.1u 450u 0 0.2u
+tran 0.1u 450u 0 1u
 meas tran ibefore avg i(vsns) from=180u to=200u
 meas tran isag418 avg i(vsns) from=430u to=450u
 let ibefore_ma = ibefore*1000
@@ -81,7 +87,7 @@ alterparam vsag = {vdd}
 alterparam pdpulse = 1
 reset
 alter vocv dc = 4.18
-tran 0.1u 450u 0 0.2u
+tran 0.1u 450u 0 1u
 meas tran ipulse418 avg i(vsns) from=430u to=450u
 let ipulse418_ma = ipulse418*1000
 echo "after a 5 us PD pulse at 4.18 V: $&ipulse418_ma mA"
@@ -95,7 +101,7 @@ echo "icharge418_ma = $&icharge418_ma"
 alterparam pdpulse = 0
 reset
 alter vocv dc = 4.195
-tran 0.1u 400u 0 0.2u
+tran 0.1u 400u 0 1u
 meas tran i4195 avg i(vsns) from=380u to=400u
 let icharge4195_ma = i4195*1000
 echo "icharge4195_ma = $&icharge4195_ma"

@@ -190,3 +190,90 @@ the extracted core, chatter at re-arm, and the trickle overshoot.
      - Not fixed. The loaded pin is below the specification's 4.5 V minimum, and any source of more than about
        20 ohm at 2 mA spans the 40 mV hysteresis. A wider hysteresis or a filter on OK would serve a weak link.
      - none (outside the specified VIN range)
+
+Review of the tracking mode
+---------------------------
+
+The plan for the tracking mode and the whole-macro layout was reviewed with the specification and the design as
+built (R17 to R25). The tracking circuits as they were about to be built (kc_track, the cell-referred UVLO and
+the bench regulator) were then read once more by a reviewer who had no part in them, given the specification
+and the change only (C1 to C3, numbered on their own for this change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - #
+     - failing case
+     - severity
+     - fix as built
+     - covered by
+   * - R17
+     - A target generator that makes BAT + V_HR from VIN can reach only VIN less its dropout, so VIN slides to
+       the UVLO, EN falls, VSET goes to VSS and VIN jumps back to 5 V every 5 ms, clearing ARM each time.
+     - serious
+     - kc_track gives VSET = V_T/2, well below VIN, and the bench regulator doubles it and passes the link below
+       1.25 V.
+     - own row track_hold (track bench, 5 ms holds at 2.5, 2.8, 3.7 and 4.18 V and after end of charge)
+   * - R18
+     - The core's bias input takes 3.27 V at ss, 0 C, so I_T and trickle fall at VIN below about 3.7 V.
+     - serious
+     - V_FLOOR = 3.8 V (2 VBG 19/12, a resistor ratio); the bias input is not rebuilt.
+     - own rows track_cc and track_trickle at tt, ss and ff, 10 samples
+   * - R19
+     - A 2.5 V cell with V_HR = 0.35 V puts VIN under a 2.9 V floor, so VIN cycles.
+     - serious
+     - The UVLO floor trips at 3.62 V rising and 3.56 V falling, 0.18 V under V_FLOOR.
+     - own rows track_hold and vset at 2.5 V
+   * - R20
+     - The macro's area cannot close at 0.12 mm^2.
+     - serious
+     - Limit 0.20 mm^2, target 0.15 mm^2, for the whole-macro layout, which is not drawn yet.
+     - none yet (the whole macro is not drawn)
+   * - R21
+     - The sign-off took 269 core-minutes, the float bench 93 runs of about a minute.
+     - serious
+     - Benches shortened, fault runs aimed at short benches, signoff run on four cores. Not met: see the cost
+       table in the README and signoff/pending.
+     - `time make test` in the README's cost table
+   * - R22
+     - kc_track's 3 uA budget is below its own 1 Mohm load.
+     - minor
+     - Budget 5 uA. kc_track draws 3.4 to 4.2 uA with its load (block runs, nominal devices).
+     - own row quiescent_track at tt
+   * - R23
+     - On a VIN ramp the cell gives a 305 uA pulse for under 1 us when EN rises.
+     - minor
+     - The path is the detector's header, which charges the detector's supply node from the cell when EN
+       rises, not the pass device or the well (doc/failures.md). Not mended.
+     - printed figure collapse.en_peak_ua at tt, ss and ff
+   * - R24
+     - The efficiency row was judged on an example cell whose curve averages 3.56 V.
+     - serious
+     - A LiCoO2/graphite cell (kinchg_lco) from a cited source; the example cell printed beside it.
+     - locked row efficiency and own row track_efficiency, each printing eta_example_pct
+   * - R25
+     - `make` failed on a clean clone because the charge target did not build the model.
+     - serious
+     - The charge target builds the model; the README's two commands stand after the block diagram.
+     - `make` from a clean clone
+   * - C1
+     - With VIN at 0 V the tap of kc_track's cell divider would reach VIN through the drain junction of the
+       PMOS that injects I_HR, so 0.68 uA would flow from a 3.7 V cell into the VIN pin (tt).
+     - serious
+     - An NMOS switch on EN (MNH) sits between that PMOS and the tap, and the divider's foot switch is on EN.
+       The cell gives 8 to 18 pA at VIN 0 V (block runs, nominal devices).
+     - locked row drain
+   * - C2
+     - The cell divider draws 0.61 uA at a 4.2 V cell, not 0.4 uA, and with EN high during a collapse the
+       reverse current rises toward its 3 uA limit.
+     - minor
+     - Not changed: the whole kc_track draws 3.4 to 4.2 uA. The collapse bench is run at every corner with
+       kc_track in place.
+     - own row reverse
+   * - C3
+     - A floor at 3.30 V lets EN stay high where the bias starves, so a weak link at 3.35 V gives trickle near
+       0.14 mA, and the collapse hold at 3.5 V with a 2.6 V cell charges.
+     - minor
+     - Floor moved to 3.62 V rising and 3.56 V falling.
+     - own rows track_trickle and reverse

@@ -1,16 +1,22 @@
-// kinchg behavioural model: the charger macro and a 25 mAh cell
+// kinchg behavioural model: the charger macro and two 25 mAh cells
 `include "constants.vams"
 `include "disciplines.vams"
 
 // a smooth step from 0 to 1 as x passes 0, about width wide
 `define step(x, width) (0.5 * (1.0 + tanh((x) / (width))))
 
-module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
-    inout VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK;
-    electrical VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK;
+// a latch state held inside 0 to 1, because a long time step can carry it past either end
+`define clamp(x) min(max((x), 0.0), 1.0)
+
+// a smooth max of a and b, about width wide
+`define smooth_max(a, b, width) (0.5 * ((a) + (b) + sqrt(((a) - (b)) * ((a) - (b)) + (width) * (width))))
+
+module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK, VSET);
+    inout VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK, VSET;
+    electrical VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK, VSET;
 
     // latch states, 0 to 1 V, each held by positive feedback through a tanh
-    electrical ok, arm, eoc, trk;
+    electrical above_floor, above_cell, arm, eoc, trk;
 
     // EN, rising and falling with the bias mirrors' time constant
     electrical en;
@@ -32,10 +38,16 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
     parameter real vdet_rise = 3.04;
     parameter real idet_a = 1e-6 from [0:inf);
     parameter real iq_a = 30e-6 from [0:inf);
+    parameter real kfloor_rise = 2.8333;    // 3.40 V at VBG 1.2 V
+    parameter real kfloor_fall = 2.75;      // 3.30 V
+    parameter real vok_rise = 0.23;
+    parameter real vok_fall = 0.15;
+    parameter real v_hr = 0.45;
+    parameter real v_floor = 3.8;
+    parameter real kpass = 0.0 from [0:inf);
+    parameter real vpass = 0.1 from (0:inf);
 
     // design values
-    parameter real kuvlo_rise = 3.7;        // 4.44 V at VBG 1.2 V
-    parameter real kuvlo_fall = 3.6667;     // 4.40 V
     parameter real vcut = 0.1;
     parameter real ibias_nom = 100e-9;
     parameter real ileak_a = 10e-9 from [0:inf);
@@ -43,8 +55,8 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
     parameter real tau_ref = 10e-6 from (0:inf);
     parameter real tau_en = 2e-6 from (0:inf);
 
-    real vin, vbat, vbg, ut, pd_high, chen_high, enable, uvlo_trip;
-    real ibias, tail, vref, x, ratio, iout, gain, eoc_trip, trk_trip, cut, icharge;
+    real vin, vbat, vbg, ut, pd_high, chen_high, enable, floor_trip, cell_trip;
+    real ibias, tail, vref, x, ratio, iout, gain, eoc_trip, trk_trip, cut, pass, icharge, vset;
 
     analog begin
         vin = V(VIN, VSS);
@@ -52,13 +64,18 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
         vbg = V(VBG, VSS);
         ut = $vt;
 
-        // inputs: CMOS levels referred to VIN, UVLO against VBG with hysteresis
+        // inputs: CMOS levels referred to VIN
         pd_high = `step(V(PD, VSS) - 0.5 * vin, 0.3);
         chen_high = `step(V(CHEN, VSS) - 0.5 * vin, 0.3);
-        uvlo_trip = vbg * (kuvlo_rise + (kuvlo_fall - kuvlo_rise) * V(ok));
-        I(ok) <+ V(ok) - `step(vin - uvlo_trip, 0.005);
-        I(ok) <+ ddt(tau * V(ok));
-        I(en) <+ V(en) - V(ok) * (1.0 - pd_high);
+
+        // UVLO: VIN above a floor against VBG and above the cell by V_OK, each with hysteresis
+        floor_trip = vbg * (kfloor_rise + (kfloor_fall - kfloor_rise) * V(above_floor));
+        I(above_floor) <+ V(above_floor) - `step(vin - floor_trip, 0.005);
+        I(above_floor) <+ ddt(tau * V(above_floor));
+        cell_trip = vbat + vok_rise + (vok_fall - vok_rise) * V(above_cell);
+        I(above_cell) <+ V(above_cell) - `step(vin - cell_trip, 0.005);
+        I(above_cell) <+ ddt(tau * V(above_cell));
+        I(en) <+ V(en) - V(above_floor) * V(above_cell) * (1.0 - pd_high);
         I(en) <+ ddt(tau_en * V(en));
         enable = V(en);
 
@@ -75,7 +92,7 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
         I(trk) <+ ddt(tau * V(trk));
 
         // OTA: tail after the steal, tanh of the distance from V_REF, output clamped at zero
-        tail = it_a * ibias / ibias_nom * (1.0 - (1.0 - ktrk) * V(trk));
+        tail = it_a * ibias / ibias_nom * (1.0 - (1.0 - ktrk) * `clamp(V(trk)));
         I(ref) <+ V(ref) - kref * vbg * enable;
         I(ref) <+ ddt(tau_ref * V(ref));
         vref = V(ref);
@@ -91,18 +108,24 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK);
         I(eoc) <+ V(eoc) - (1.0 - enable * (1.0 - `step(eoc_trip - ratio, 2e-4)));
         I(eoc) <+ ddt(tau * V(eoc));
 
-        // chain gain moves between its I_T/10 and I_T points with the output current
+        // chain gain moves between its I_T/10 and I_T points with the output current, and the pass device
+        // loses current as its VSD falls
         gain = g_low + (g - g_low) * (iout - 0.1 * it_a) / (0.9 * it_a);
         cut = `step(vin - vbat - vcut, 0.01);
-        icharge = gain * iout * (1.0 - V(eoc)) * chen_high * enable * cut;
+        pass = max(1.0 - kpass * exp(-max(vin - vbat, 0.0) / vpass), 0.0);
+        icharge = gain * iout * pass * (1.0 - `clamp(V(eoc))) * chen_high * enable * cut;
 
         I(VIN, BAT) <+ icharge;
         I(VIN, VSS) <+ iq_a * enable;
         I(BAT, VSS) <+ idet_a * enable + ileak_a;
 
+        // VSET is half of V_T, the cell plus its head room or the floor, whichever is higher
+        vset = enable * `smooth_max(vbat + v_hr, v_floor, 0.01) / 2.0;
+
         // outputs through 1 kohm: EOC swings to VIN, TRK to BAT
         I(EOC, VSS) <+ (V(EOC, VSS) - vin * V(eoc)) / 1e3;
         I(TRK, VSS) <+ (V(TRK, VSS) - vbat * V(trk)) / 1e3;
+        I(VSET, VSS) <+ (V(VSET, VSS) - vset) / 1e3;
     end
 endmodule
 
@@ -151,6 +174,57 @@ module kinchg_cell(P, N, SOC);
         ocv = ocv * ocv_max;
 
         // charge in from P integrates on SOC
+        I(P, N) <+ (V(P, N) - ocv) / rs;
+        I(SOC) <+ ddt(charge * V(SOC)) - (V(P, N) - ocv) / rs;
+    end
+endmodule
+
+// LiCoO2/graphite cell, the same as kinchg_cell but with its open-circuit voltage in volts from the electrodes'
+// potentials and stoichiometry limits of the LIONSIMBA toolbox's LiCoO2/LiC6 cell, in "LIONSIMBA: A Matlab
+// framework based on a finite volume model suitable for Li-ion battery design, simulation, and control"
+// (Torchio, Magni, Gopaluni, Braatz, Raimondo): the default parameter set's Stoichiometry Limits and the
+// positive and negative electrodes' open-circuit potentials at the reference temperature. Its open-circuit
+// voltage runs from 2.70 V empty to 4.17 V full, so the table goes on to 105 % to hold float.
+module kinchg_lco(P, N, SOC);
+    inout P, N, SOC;
+    electrical P, N, SOC;
+
+    parameter real capacity_mah = 25 from (0:inf);
+    parameter real rs = 2 from (0:inf);
+
+    real s, ocv, charge;
+
+    analog function real segment;
+        input s, s0, s1, y0, y1;
+        real s, s0, s1, y0, y1;
+        begin
+            segment = (y1 - y0) / (s1 - s0) * min(max(s - s0, 0.0), s1 - s0);
+        end
+    endfunction
+
+    analog begin
+        s = V(SOC);
+        charge = capacity_mah * 3.6;
+
+        // LiCoO2/graphite table, generated by model/lco_ocv.py
+        ocv = 2.7010 + 33.4000 * min(s, 0.0) - 1.8060 * min(1.05 - s, 0.0)
+            + segment(s, 0.00, 0.01, 2.7010, 3.0350) + segment(s, 0.01, 0.02, 3.0350, 3.1855)
+            + segment(s, 0.02, 0.03, 3.1855, 3.2797) + segment(s, 0.03, 0.04, 3.2797, 3.3484)
+            + segment(s, 0.04, 0.05, 3.3484, 3.4025) + segment(s, 0.05, 0.06, 3.4025, 3.4470)
+            + segment(s, 0.06, 0.07, 3.4470, 3.4845) + segment(s, 0.07, 0.08, 3.4845, 3.5165)
+            + segment(s, 0.08, 0.09, 3.5165, 3.5442) + segment(s, 0.09, 0.10, 3.5442, 3.5683)
+            + segment(s, 0.10, 0.15, 3.5683, 3.6517) + segment(s, 0.15, 0.20, 3.6517, 3.6987)
+            + segment(s, 0.20, 0.25, 3.6987, 3.7281) + segment(s, 0.25, 0.30, 3.7281, 3.7495)
+            + segment(s, 0.30, 0.35, 3.7495, 3.7676) + segment(s, 0.35, 0.40, 3.7676, 3.7850)
+            + segment(s, 0.40, 0.45, 3.7850, 3.8032) + segment(s, 0.45, 0.50, 3.8032, 3.8229)
+            + segment(s, 0.50, 0.55, 3.8229, 3.8445) + segment(s, 0.55, 0.60, 3.8445, 3.8683)
+            + segment(s, 0.60, 0.65, 3.8683, 3.8943) + segment(s, 0.65, 0.70, 3.8943, 3.9227)
+            + segment(s, 0.70, 0.75, 3.9227, 3.9536) + segment(s, 0.75, 0.80, 3.9536, 3.9872)
+            + segment(s, 0.80, 0.85, 3.9872, 4.0239) + segment(s, 0.85, 0.90, 4.0239, 4.0648)
+            + segment(s, 0.90, 0.95, 4.0648, 4.1121) + segment(s, 0.95, 1.00, 4.1121, 4.1715)
+            + segment(s, 1.00, 1.05, 4.1715, 4.2618);
+        // end of generated table
+
         I(P, N) <+ (V(P, N) - ocv) / rs;
         I(SOC) <+ ddt(charge * V(SOC)) - (V(P, N) - ocv) / rs;
     end

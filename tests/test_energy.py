@@ -1,4 +1,5 @@
 """Short tests of the efficiency bench's phases and energy integrals on records with known answers."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import agree  # noqa: E402
 import energy  # noqa: E402
+import lco_ocv  # noqa: E402
 import simrun  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -148,10 +151,61 @@ def test_figures_last_value_and_failures():
 
 
 def test_model_swap_needs_the_instance():
-    circuit = ["rs bat cell 2", "xdut vin 0 bat vbg ibias pd chen eoc trk kinchg"]
-    assert simrun.as_model(circuit)[1] == "ndut vin 0 bat vbg ibias pd chen eoc trk kcm"
+    circuit = ["rs bat cell 2", "xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg"]
+    assert simrun.as_model(circuit)[1] == "ndut vin 0 bat vbg ibias pd chen eoc trk vset kcm"
     with pytest.raises(simrun.SimulationError):
         simrun.as_model(["rs bat cell 2"])
+
+
+@pytest.mark.parametrize("line", ["xdut vin 0 bat vbg ibias pd chen eoc trk kinchg",
+                                  "xdut vin 0 bat vbg ibias pd chen eoc trk vset vset kinchg"])
+def test_model_swap_needs_every_pin(line):
+    with pytest.raises(simrun.SimulationError, match="nodes"):
+        simrun.as_model([line])
+
+
+def test_every_bench_instance_fits_the_model():
+    for bench in sorted((ROOT / "benches").glob("*.sp")):
+        circuit = bench.read_text().splitlines()
+        if any(line.lower().startswith("xdut ") and line.split()[-1] == "kinchg" for line in circuit):
+            assert simrun.as_model(circuit), bench.name
+
+
+def test_model_top_without_supply_drops_only_the_vin_source():
+    env = {"corner": "tt", "header": "header.spice", "vdd": 5.0}
+    with_supply = simrun.model_top(env, "t", {"g": 2e4})
+    assert with_supply[-1].endswith("benches/drive.inc")
+    assert ".model kcm kinchg g=20000" in with_supply
+    without = simrun.model_top(env, "t", {"g": 2e4}, supply=False)
+    lines = [line.split()[0] for line in without if line.strip() and not line.startswith("*")]
+    assert "vvin" not in lines and ".include" in lines
+    assert {"vbg0", "rbg", "iibias", "vchen0", "rchen", "ceoc", "ctrk"} <= set(lines)
+
+
+# LiCoO2/graphite table
+
+def test_lco_table_in_the_model_is_the_generated_one():
+    assert subprocess.run([sys.executable, str(ROOT / "model/lco_ocv.py"), "--check"]).returncode == 0
+
+
+def test_lco_open_circuit_voltage_runs_from_empty_to_full():
+    # both electrodes at their published limits: 2.70 V empty and 4.17 V full, rising all the way
+    assert lco_ocv.ocv(0.0) == pytest.approx(2.7010, abs=1e-4)
+    assert lco_ocv.ocv(1.0) == pytest.approx(4.1715, abs=1e-4)
+    values = [lco_ocv.ocv(s) for s in lco_ocv.POINTS]
+    assert all(later > earlier for earlier, later in zip(values, values[1:]))
+    assert lco_ocv.positive(0.5) - lco_ocv.negative(0.5) > 3.5
+
+
+def test_lco_table_check_catches_a_stale_table(tmp_path, monkeypatch):
+    model = tmp_path / "kinchg.va"
+    model.write_text((ROOT / "model/kinchg.va").read_text().replace("3.8229", "3.8230"))
+    monkeypatch.setattr(lco_ocv, "MODEL", model)
+    monkeypatch.setattr(sys, "argv", ["lco_ocv.py", "--check"])
+    assert lco_ocv.main() == 1
+    model.write_text("module kinchg_lco;\nendmodule\n")
+    with pytest.raises(SystemExit):
+        lco_ocv.main()
 
 
 def test_efficiency_of_the_known_charge():

@@ -17,6 +17,7 @@ C {opin.sym} -400 -40 0 0 {name=p10 lab=IBOA}
 C {opin.sym} -400 0 0 0 {name=p11 lab=IBCORE}
 C {opin.sym} -400 40 0 0 {name=p12 lab=IBDET}
 C {opin.sym} -400 80 0 0 {name=p13 lab=IBCHAIN}
+C {iopin.sym} -400 120 0 0 {name=p15 lab=UTAP}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,7 +55,7 @@ C {lab_pin.sym} 540 -30 0 1 {name=l105 lab=VIN}
 C {lab_pin.sym} 540 30 0 1 {name=l106 lab=ENB}
 C {lab_pin.sym} 500 0 0 0 {name=l107 lab=PDB}
 C {lab_pin.sym} 540 0 0 1 {name=l108 lab=VIN}
-T {ENB = NAND(PDB, OK): off in power-down and below the UVLO trip} 550 45 0 0 0.16 0.16 {}
+T {ENB = NAND(PDB, OK): off in power-down, below the floor, or while kc_uvlo holds UTAP low} 550 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 0 0 0 {name=MP2B L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +203,7 @@ C {lab_pin.sym} 540 210 0 1 {name=l153 lab=IBIAS}
 C {lab_pin.sym} 540 270 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 500 240 0 0 {name=l155 lab=PD}
 C {lab_pin.sym} 540 240 0 1 {name=l156 lab=VSS}
-T {PD clamps the mirror line; the UVLO comparator keeps its bias while PD is low} 550 285 0 0 0.16 0.16 {}
+T {PD clamps the mirror line; the floor comparator keeps its bias while PD is low} 550 285 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 240 0 0 {name=MC1 L=20 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -349,13 +350,13 @@ C {lab_pin.sym} 280 450 0 1 {name=l201 lab=UTOP}
 C {lab_pin.sym} 280 510 0 1 {name=l202 lab=UA}
 C {lab_pin.sym} 240 480 0 0 {name=l203 lab=OKB}
 C {lab_pin.sym} 280 480 0 1 {name=l204 lab=VIN}
-T {hysteresis: shorts RH once VIN is good, 40 mV} 290 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 520 480 0 0 {name=RH W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+T {hysteresis: shorts RH once VIN is good, 70 mV} 290 525 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 520 480 0 0 {name=RH W=1 L=117 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 450 0 1 {name=l205 lab=UTOP}
 C {lab_pin.sym} 520 510 0 1 {name=l206 lab=UA}
 C {lab_pin.sym} 500 480 0 0 {name=l207 lab=VSS}
-T {16 kohm: 0.1 unit} 550 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po.sym} 780 480 0 0 {name=RU1 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
+T {38 kohm: 0.23 unit} 550 525 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po.sym} 780 480 0 0 {name=RU1 W=1 L=917 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 450 0 1 {name=l208 lab=UA}
 C {lab_pin.sym} 780 510 0 1 {name=l209 lab=U1}
 C {lab_pin.sym} 760 480 0 0 {name=l210 lab=VSS}
@@ -381,14 +382,14 @@ C {lab_pin.sym} 2080 510 0 1 {name=l224 lab=U6}
 C {lab_pin.sym} 2060 480 0 0 {name=l225 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2340 480 0 0 {name=RU7 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2340 450 0 1 {name=l226 lab=U6}
-C {lab_pin.sym} 2340 510 0 1 {name=l227 lab=U7}
+C {lab_pin.sym} 2340 510 0 1 {name=l227 lab=UTAP}
 C {lab_pin.sym} 2320 480 0 0 {name=l228 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 480 0 0 {name=RU8 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 450 0 1 {name=l229 lab=U7}
-C {lab_pin.sym} 2600 510 0 1 {name=l230 lab=UTAP}
+C {lab_pin.sym} 2600 450 0 1 {name=l229 lab=UTAP}
+C {lab_pin.sym} 2600 510 0 1 {name=l230 lab=U8}
 C {lab_pin.sym} 2580 480 0 0 {name=l231 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 720 0 0 {name=RU9 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 690 0 1 {name=l232 lab=UTAP}
+C {lab_pin.sym} 0 690 0 1 {name=l232 lab=U8}
 C {lab_pin.sym} 0 750 0 1 {name=l233 lab=U9}
 C {lab_pin.sym} -20 720 0 0 {name=l234 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 260 720 0 0 {name=RU10 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
@@ -399,7 +400,7 @@ C {sky130_fd_pr/res_high_po.sym} 520 720 0 0 {name=RU11 W=1 L=500 model=res_high
 C {lab_pin.sym} 520 690 0 1 {name=l238 lab=U10}
 C {lab_pin.sym} 520 750 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 500 720 0 0 {name=l240 lab=VSS}
-T {UVLO divider, 11 units of 162 kohm: the tap is 3/11 of VIN} 810 525 0 0 0.16 0.16 {}
+T {floor divider, 162 kohm units with RU1 1.83 units long: the tap is 4/11.83 of VIN} 810 525 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 780 720 0 0 {name=RUD1 W=1 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 690 0 1 {name=l241 lab=VSS}
 C {lab_pin.sym} 780 750 0 1 {name=l242 lab=VSS}
@@ -421,7 +422,7 @@ C {lab_pin.sym} 20 930 0 1 {name=l247 lab=UN1}
 C {lab_pin.sym} 20 990 0 1 {name=l248 lab=UT}
 C {lab_pin.sym} -20 960 0 0 {name=l249 lab=UTAP}
 C {lab_pin.sym} 20 960 0 1 {name=l250 lab=VSS}
-T {UVLO pair, 32 um2 each: trips at 4.44 V rising, 4.40 V falling} 30 1005 0 0 0.16 0.16 {}
+T {floor pair, 32 um2 each: trips at 3.62 V rising, 3.55 V falling} 30 1005 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 960 0 0 {name=MUB L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -523,11 +524,11 @@ T {wire estimate} 550 1245 0 0 0.16 0.16 {}
 C {capa.sym} 780 1200 0 0 {name=Cw4 m=1 value=10f}
 C {lab_pin.sym} 780 1170 0 1 {name=l285 lab=UTAP}
 C {lab_pin.sym} 780 1230 0 1 {name=l286 lab=VSS}
-T {wire estimate} 810 1245 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 960 0 0 {name=CK model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {wire estimate, kc_bias side of UTAP} 810 1245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 960 0 0 {name=CK model=cap_mim_m3_1 W=12.75 L=12.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 930 0 1 {name=l287 lab=IBIAS}
 C {lab_pin.sym} 2080 990 0 1 {name=l288 lab=PDB}
-T {0.3 pF kick: PDB rising lifts IBIAS about 0.8 V, so the 100 nA diode starts within a few us} 2110 1005 0 0 0.16 0.16 {}
+T {0.33 pF kick, sized for the extra IBIAS gates in kc_uvlo: PDB rising lifts IBIAS about 0.8 V, so the 100 nA diode starts within a few us} 2110 1005 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080.0 960.0 0 0 {name=MUP L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

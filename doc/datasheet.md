@@ -30,7 +30,7 @@ top-up then starts at about half current.
 
 | pin | kind | range | function |
 |---|---|---|---|
-| VIN | supply | 4.5 to 5.5 V, 0 V with the link off | charge supply |
+| VIN | supply | V_T to 5.5 V (4.5 to 5.5 V at a fixed VIN), 0 V with the link off | charge supply |
 | BAT | cell | 2.5 to 4.2 V | cell terminal, charge current out of the pin |
 | VSS | ground | 0 V | ground and substrate |
 | VBG | input | 1.2 V, 0 V when VIN is 0 | reference, sets V_REF = 3.5 * VBG |
@@ -39,6 +39,7 @@ top-up then starts at about half current.
 | CHEN | input | 0/VIN CMOS | high to charge, low holds the charge path open |
 | EOC | output | 0/VIN | high at end of charge, in power-down and until the charger has decided |
 | TRK | output | 0/BAT | high in trickle and whenever the detector is off |
+| VSET | output | V_T/2 with EN high, 0 V with EN low | target for the link's regulator, VIN = 2 VSET; below 1.25 V it means no target; load up to 1 Mohm with 10 pF |
 
 ## Electrical characteristics
 
@@ -87,8 +88,9 @@ Constant voltage is counted from the point where the current falls below 95 % of
 
 ## Operating sequences
 
-**Power-up.** EN rises when PD is low and VIN has passed the UVLO trip (4.44 V rising, 4.40 V falling, set
-against VBG in kc_bias). TRK starts high and EOC starts high. V_REF slews up from 0 V, and no current flows while
+**Power-up.** EN rises when PD is low and VIN has passed both UVLO trips: the floor (3.62 V rising, 3.56 V
+falling, against VBG in kc_bias) and the cell plus V_OK (0.235 V rising, 0.152 V falling at tt, in kc_uvlo). EN
+rises about 18 us after PD falls, once kc_uvlo's own bias is up. TRK starts high and EOC starts high. V_REF slews up from 0 V, and no current flows while
 it is below the cell. The detector decides TRK before V_REF passes the cell, the OTA output rises through I_T/10,
 EOC falls and the pass device ramps. With the cell at 3.7 V the current has settled about 45 us after PD falls (tt).
 In trickle the OTA's output node charges on the 10 nA trickle tail, so the current takes 150 to 260 us (wake-up
@@ -101,7 +103,8 @@ and TRK goes high. PD low is an ordinary power-up. A 5 us PD pulse at 4.18 V res
 **CHEN.** CHEN low opens the charge path as end of charge does, but leaves the reference, the OTA and the
 detector running, so EOC and TRK still report the cell. CHEN high closes the path again with no wake-up.
 
-**VIN dropout.** Below 4.40 V the UVLO takes EN low and the charger powers down as with PD. When VIN falls
+**VIN dropout.** Below the floor or below BAT + V_OK the UVLO takes EN low and the charger powers down as with
+PD. When VIN falls
 below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell, so no current flows back
 (2.04 uA at most while VIN collapses, which is the detector's and the well selector's draw). With VIN at 0 V the
 cell sees 0.34 nA at most.
@@ -122,10 +125,16 @@ models. The detector draws 1.6 to 2.0 uA from the cell whenever EN is high, incl
 A 25 mAh cell charges in about 18 h from 2.5 V (model), because 2 mA is 0.08 C and a deep-discharged cell
 spends over 4 h in trickle.
 
-**VIN rail.** VIN must stay above the 4.40 V UVLO trip for charging, and the specification's range is 4.5 to
-5.5 V. Efficiency falls as VIN rises, since the pass device drops VIN - V_BAT at the full charge current. At
-VIN 5.0 V a linear charger cannot exceed the cell's mean voltage over VIN, about 71 % for the 25 mAh cell of the
-model. A VIN that tracks the cell, a few hundred millivolts above it, is the way to raise it.
+**VIN rail.** At a fixed VIN the range is 4.5 to 5.5 V. Efficiency falls as VIN rises, since the pass device
+drops VIN - V_BAT at the full charge current, so a linear charger at 5.0 V cannot exceed the cell's mean voltage
+over 5.0 V.
+
+**Tracking.** A link regulator that sets VIN to 2 VSET holds VIN at V_T = max(BAT + V_HR, V_FLOOR), with
+V_HR = 0.45 V at tt (about 0.50 V at ss, 0 C and 0.39 V at ff, 70 C, since it is a current times a res_high_po
+resistance) and V_FLOOR = 3.8 V. The regulator must treat a VSET below 1.25 V as no target and then pass the
+link, because VSET is at 0 V until EN rises. The pass device then runs at 0.4 V or more of VSD, where it gives
+about 2 % less current than in saturation. kc_track draws 3.4 to 4.2 uA with a 1 Mohm load, 0.3 uA of it from
+the cell while EN is high.
 
 **No cell.** With BAT open the charger drives only the pin's capacitance. It charges to the end-of-charge point
 at once, the detector's 1.6 to 2 uA then discharges it by the re-arm step, and the cycle repeats, so EOC
