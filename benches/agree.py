@@ -31,7 +31,7 @@ def main():
         parameters = blocks.for_corner(env)
 
         circuit, control = simrun.bench_parts("float.sp")
-        names = ("vfloat_v", "ieoc_ma")
+        names = ("vfloat_v", "ieoc_ma", "rearm_mv", "eoc_edges")
         model = simrun.run(float_deck(simrun.model_top(env, "kinchg model float", parameters),
                                       simrun.as_model(circuit), control, "model_float.dat"), "model_float")
         model = simrun.figures(model, names)
@@ -46,6 +46,10 @@ def main():
     print(f"vfloat_transistor_v = {transistors['vfloat_v']:.6f}")
     print(f"ieoc_model_ma = {model['ieoc_ma']:.4f}")
     print(f"ieoc_transistor_ma = {transistors['ieoc_ma']:.4f}")
+    print(f"rearm_model_mv = {model['rearm_mv']:.2f}")
+    print(f"rearm_transistor_mv = {transistors['rearm_mv']:.2f}")
+    # the float stimulus wakes the charger 30 mV below float: the model must charge there, as the circuit does
+    print(f"eoc_edges_model = {model['eoc_edges']:.0f}")
     print(f"dvfloat_mv = {difference:.3f}")
 
 

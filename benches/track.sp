@@ -25,6 +25,8 @@ save i(vsns) i(vpin) v(bat) v(eoc) v(vinp) v(vset) xdut.xcharger.en
 tran 0.5u 29.5m 0 10u
 set wr_singlescale
 set wr_vecnames
+* the start-up file's 10 digits repeat time stamps at the finest steps, so the record gets 15
+set numdgt=15
 wrdata track.dat v(vinp) v(vset) i(vsns) v(bat)
 let enn = v(xdut.xcharger.en)/v(vinp)
 let eocn = v(eoc)/v(vinp)

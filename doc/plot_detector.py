@@ -16,9 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plotting  # noqa: E402
 
 COLUMNS = ("time", "v(bat)", "v(trk)")
-# the bench's cell ramp: 3.2 V down to 2.8 V and back
-RAMP_DOWN = (0.2e-3, 2.2e-3)
-RAMP_UP = (2.2e-3, 4.2e-3)
+# the bench's cell ramp: 3.1 V down to 2.9 V and back
+RAMP_DOWN = (0.2e-3, 1.2e-3)
+RAMP_UP = (1.2e-3, 2.2e-3)
 
 
 

@@ -16,8 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plotting  # noqa: E402
 
 COLUMNS = ("time", "v(bat)", "i(vsns)", "v(eoc)", "v(vin)")
-# the float bench's first ramp, 4.10 to 4.26 V
-RAMP = (0.3e-3, 2.3e-3)
+# the float bench's first ramp, 4.17 to 4.23 V
+RAMP = (0.3e-3, 1.05e-3)
 # EOC's edge cuts the chain before EOC reaches VIN/2, so the curve stops where the bench reads ieoc_ma
 BEFORE_EDGE = 2e-6
 
@@ -31,7 +31,7 @@ def first_ramp(path):
     share = [eoc / vin if vin > 0 else 1.0 for eoc, vin in zip(data["v(eoc)"], data["v(vin)"])]
     end = energy.crossing(time, share, 0.5, rising=True, start=RAMP[0])
     if end is None or end > RAMP[1]:
-        raise energy.RecordError(f"{path}: EOC does not rise on the first ramp (0.3 to 2.3 ms)")
+        raise energy.RecordError(f"{path}: EOC does not rise on the first ramp (0.3 to 1.05 ms)")
     span = [n for n, t in enumerate(time) if RAMP[0] <= t <= end - BEFORE_EDGE]
     if len(span) < 10:
         raise energy.RecordError(f"{path}: only {len(span)} points on the first ramp")

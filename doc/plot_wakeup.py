@@ -17,7 +17,7 @@ import plotting  # noqa: E402
 
 COLUMNS = ("time", "i(vsns)", "v(eoc)", "v(trk)")
 PD_FALLS = 10e-6
-RUN_END = 400e-6
+RUN_END = 200e-6
 # the 3.7 V wake-up settles in about 50 us, so the rest of the run is left off the plot
 SHOWN = 120e-6
 

@@ -101,10 +101,12 @@ module kinchg(VIN, VSS, BAT, VBG, IBIAS, PD, CHEN, EOC, TRK, VSET);
         iout = tail * ratio;
 
         // end of charge: fires below keoc of the tail, high when off; it releases above keoc after EN rises and
-        // above krearm once ARM is set by its first fall
-        I(arm) <+ V(arm) - enable * `step(V(arm) + (1.0 - V(eoc)) - 0.5, 0.05);
+        // above krearm once ARM is set by its first fall. ARM sets only once EOC is below 0.1, and the trip moves
+        // only with EOC above 0.1, so setting ARM cannot turn a fall back; above 0.1 the trip follows EOC, which
+        // makes the rise regenerate as the comparator's Schmitt stage does
+        I(arm) <+ V(arm) - enable * `step(V(arm) + (1.0 - V(eoc)) - 0.9, 0.02);
         I(arm) <+ ddt(tau * V(arm));
-        eoc_trip = keoc + (krearm - keoc) * V(eoc) * V(arm);
+        eoc_trip = keoc + (krearm - keoc) * V(arm) * `clamp((V(eoc) - 0.1) / 0.8);
         I(eoc) <+ V(eoc) - (1.0 - enable * (1.0 - `step(eoc_trip - ratio, 2e-4)));
         I(eoc) <+ ddt(tau * V(eoc));
 

@@ -155,7 +155,9 @@ device's loss at low VSD. U_T comes from the simulation temperature. EN needs PD
 (kfloor times VBG) and VIN above BAT + vok, each with its hysteresis. VSET is max(BAT + v_hr, v_floor)/2 while EN
 is high. EOC, TRK, ARM and the UVLO are continuous states, each an internal node held by positive feedback
 through a tanh, because OpenVAF compiles no event functions correctly. EOC fires below keoc of the tail and
-releases above krearm once ARM is set. TRK rises below vdet_fall and falls above vdet_rise. The quiescent current
+releases above krearm once ARM is set. ARM sets only once EOC has fallen below a tenth of its swing, and the
+trip follows EOC only above that, so a wake-up near float charges as the circuit does (doc/failures.md; row
+model_edges). TRK rises below vdet_fall and falls above vdet_rise. The quiescent current
 iq_a is drawn from VIN and idet_a (the detector's and kc_uvlo's draw) from the cell while EN is high. EN and
 V_REF follow their targets with 2 us and 10 us lags, as the bias and the buffer do, which also keeps ngspice's
 time step from collapsing at wake-up (doc/failures.md).

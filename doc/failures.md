@@ -222,6 +222,10 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   failed the rows trickle and trickle_3sigma, although each sample settles inside its limits (ss sample 6:
   0.093 mA at 300 us, 0.178 mA from 380 us on). Fix: the bench holds the cell at 2.8 V until 600 us and reads
   the trickle current from 560 to 600 us. The slow start itself is the stretch row wakeup_time.
+- **Tracking record rejected as "time does not rise".** doc/plot_track.py refused the track bench's record of
+  VIN, VSET, the charge current and the cell, because wrdata wrote the start-up file's 10 digits and the finest
+  steps of the 29.5 ms run repeated time stamps, as the efficiency deck's record did before. Fix: the track
+  bench sets numdgt to 15 before it writes the record. Its printed figures are unchanged (tt, nominal devices).
 
 
 - **Sign-off cost above 100 core-minutes.** The whole sign-off took 269 core-minutes at review, and every run
@@ -243,6 +247,17 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
 
 ## Behavioural model
 
+- **Model did not charge after a wake-up near float.** With the shortened float bench the model woke with the
+  cell at 4.17 V, and EOC fell only to about half of VIN, rose again and stayed high, so the model gave no charge
+  current; wake-ups at 4.18, 4.195 and 4.199 V did the same (tt parameters). The transfer plot then found no end
+  of charge on the first ramp. The old float bench woke at 4.10 V, where the OTA's output is above I_T/2, and hid
+  it. Cause: ARM was set as soon as EOC passed half way down, and the trip read EOC times ARM, so a half-fallen
+  EOC with ARM set raised its own trip towards krearm while V_REF was still slewing and the OTA's output was just
+  above keoc. Fix: ARM sets only once EOC is below 0.1, and the trip moves only with EOC above 0.1, where it
+  still follows EOC so that the rise regenerates. The model then charges at 0.589, 0.308 and 0.230 mA after
+  wake-ups at 4.18, 4.195 and 4.199 V (transistors, restart rows: 0.587 and 0.308 mA), counts three EOC edges on
+  the float stimulus, and the new row model_edges holds that at every corner. On the float stimulus at tt the
+  model reads 4.20146 V, 1.31 mV from the transistors (agree bench).
 - **Charge record rejected as "time does not rise".** The efficiency deck's record of a whole charge held 492
   repeated time stamps near the trickle step (15 623 s), because wrdata printed the 10 digits that the start-up
   file sets and the steps there were finer. Fix: the deck sets numdgt to 15 before it writes the record, and the
