@@ -76,13 +76,13 @@ plots: charge layout model
 	python3 doc/plot_float.py $(PLOT_CORNERS:%=build/plots/float_%/spec/values.csv) \
 	    build/plots/float_crossings/spec/values.csv doc/float.png
 	signoff sim signoff/kinchg.toml efficiency --corner tt --samples 0 --out build/plots/efficiency
-	python3 doc/plot_profiles.py build/plots/efficiency/spec/efficiency/tt_vdd_5.0/charge.dat \
+	python3 doc/plot_profiles.py build/plots/efficiency/spec/efficiency/tt_vdd_5.0/charge_lco.dat \
 	    build/signoff/kinchg.sim.charge/spec/charge/tt/charge.dat doc/profiles.png
 
 # crossing corners with nominal devices, outside make test: every corner runs, each prints its rows as signoff
 # judges them, and the target fails if any corner missed a row or could not run
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_passive_low ff_passive_high
-CROSSING_BENCHES := buffer detector current wakeup drain powerdown float charge
+CROSSING_BENCHES := buffer detector current wakeup drain powerdown float charge track
 crossings: netlists layout model
 	rm -rf build/crossings
 	mkdir -p build/crossings

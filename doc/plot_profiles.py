@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the model's whole charge of the 25 mAh cell beside the transistor charge bench (writes doc/profiles.png)."""
+"""Plots the model's whole charge of the 25 mAh LiCoO2 cell beside the transistor charge bench (writes doc/profiles.png)."""
 import argparse
 import sys
 from pathlib import Path
@@ -30,7 +30,7 @@ def panel(axis, time, voltage, current, unit):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("model", help="charge.dat from the efficiency bench's run folder")
+    parser.add_argument("model", help="charge_lco.dat from the efficiency bench's run folder")
     parser.add_argument("transistors", help="charge.dat from the charge bench's run folder")
     parser.add_argument("png")
     parser.add_argument("--model-corner", help="corner for the model caption, if no deck beside the record names it")
@@ -59,7 +59,7 @@ def main(argv):
     panel(left, hours, model["v(bat)"], [i * 1e3 for i in model["i(vsns)"]], "h")
     for start, stop in model_phases.values():
         left.axvline(stop / 3600, color="grey", linestyle=":", linewidth=1)
-    left.set_title(f"kinchg efficiency bench, 25 mAh cell, {model_where}, model", fontsize=9)
+    left.set_title(f"kinchg efficiency bench, 25 mAh LiCoO2 cell, {model_where}, model", fontsize=9)
 
     milliseconds = [row["t"] * 1e3 for row in rows]
     panel(right, milliseconds, [row["v"] for row in rows], [row["i"] * 1e3 for row in rows], "ms")

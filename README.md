@@ -74,12 +74,12 @@ order, so new devices anywhere earlier would have drawn every sampled row afresh
 ## Tracking mode
 
 The link's regulator sets VIN to 2 VSET, so VIN follows V_T = max(BAT + V_HR, V_FLOOR). V_HR is 0.45 V at tt. It
-is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to about 0.50 V at ss, 0 C and
-0.39 V at ff, 70 C. V_FLOOR is 3.8 V, a resistor ratio times VBG. It is set where the core's bias input and the
+is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and
+0.41 V at ff, 70 C (kc_track's block runs in the agree bench of ad6453c). V_FLOOR is 3.8 V, a resistor ratio times VBG, 0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against 3.615 V at ff, block runs). It is set where the core's bias input and the
 kc_bias sinks keep their headroom at ss, 0 C, so the bias input was not rebuilt for a lower one. The cell-referred
 UVLO lets EN rise once VIN is 0.235 V above the cell (0.152 V falling) and above the 3.62 V floor (3.56 V
-falling). V_OK is the same kind of I x R term as V_HR, so the two move together. Tracking uses 0.4 V or more
-of headroom, above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
+falling). V_OK is the same kind of I x R term as V_HR, so the two move together. Tracking uses about 0.4 V
+of headroom (0.39 to 0.47 V of VIN - BAT at end of charge on the float bench), above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
 
 VSET is half the target, so kc_track's output sits far below VIN and the loop cannot chase its own dropout.
 While EN is low VSET is at VSS, the regulator passes the link unregulated, and the charger wakes at the link's
@@ -90,59 +90,92 @@ open-circuit value follows 2 V(VSET) with a 200 us first-order lag while VSET is
 link. The float and current benches carry a tracked case after their fixed-VIN case in the same run, and the
 track bench holds the loop closed for 5 ms at each of four cells and after end of charge.
 
+![tracking bench at tt](doc/track.png)
+
+VIN, 2 VSET, the cell and the charge current on the track bench at tt (transistors, extracted kc_core, other
+blocks schematic, nominal devices), made by `make plots` at commit ad6453c with `doc/plot_track.py`. Each
+wake-up starts at the link's 5.0 V; once EN and VSET rise the regulator pulls VIN down to V_T (the 3.8 V floor
+for the 2.5 and 2.8 V cells, BAT + V_HR above it), and the charge current does not move when it does.
+
 ## Results
 
-Figures come from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone of commit
-adac16d on 2026-12-23 (11:50 to 12:21 UTC, spec/values.csv of that run, SIGNOFF OPEN on both). Every row
-simulates the extracted kc_core (capacitance only) with the schematics of the other blocks. Sampled rows give
-the range over their 10 fixed-seed samples, and the 3 sigma rows the mean and sigma of 30. Rows marked pending
-stand in `signoff/pending` with their reasons. The two model rows, model_float and efficiency, come from the CI run of commit e0fcdc9
-(2026-12-23, 16:43 to 17:23 UTC, SIGNOFF PASS for kinchg), which gave every transistor figure above exactly
-again. Their figures are the model's, with its parameters from block runs of the extracted
-core and the schematics at that corner, and model_float compares it with the transistors' float on nominal
-devices.
+Transistor figures come from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone
+of commit 0e06bdc on 2026-12-24 (02:53 to 04:35 UTC, spec/values.csv of that run). kinchg ended in SIGNOFF PASS
+(37 of 37 spec items, the stretch row wakeup_time missed and printed, all three circuit faults caught) and
+kinchg_core in SIGNOFF OPEN on core_offset. Every row simulates the extracted kc_core (capacitance only) with
+the schematics of the other blocks. Sampled rows give the range over their 10 fixed-seed samples, and the 3 sigma
+rows the mean and sigma of 30. The model rows (model_float, model_edges, efficiency, track_efficiency) come from
+`signoff sim` runs at tt, ss and ff of commit ad6453c, which mends the model's wake-up near float
+(doc/failures.md); efficiency and track_efficiency read exactly as in the CI run of 0e06bdc, and model_float
+moved from 1.55, 1.29 and 2.08 mV there. Model figures are the model's, with its parameters from block runs of
+the extracted core and the schematics at that corner. Rows marked pending stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| float | 4.175 to 4.225 V | 4.199 to 4.209 V | 4.199 to 4.208 V | 4.201 to 4.212 V |
+| float | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.199 to 4.208 V | 4.201 to 4.212 V |
 | float_3sigma (own) | 4.175 to 4.225 V | mean 4.2020 V, sigma 2.7 mV | 4.2017 V, 2.6 mV | 4.2047 V, 2.9 mV |
-| float_ramp | at most 2 mV | 0.99 mV | 1.01 mV | 0.97 mV |
-| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.818 to 2.162 mA | 1.804 to 2.145 mA | 1.802 to 2.160 mA |
-| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.908, sigma 0.062 mA | 1.893, 0.063 mA | 1.890, 0.058 mA |
-| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 1.988, sigma 0.064 mA | 1.967, 0.066 mA | 1.998, 0.061 mA |
-| trickle | 0.15 to 0.25 mA | 0.182 to 0.227 mA | 0.178 to 0.225 mA | 0.184 to 0.228 mA |
-| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.1998, sigma 0.0102 mA | 0.1964, 0.0104 mA | 0.2020, 0.0097 mA |
+| float_ramp | at most 2 mV | 0.97 mV | 0.99 mV | 0.97 mV |
+| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.818 to 2.162 mA | 1.803 to 2.144 mA | 1.802 to 2.160 mA |
+| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.907, sigma 0.062 mA | 1.893, 0.063 mA | 1.889, 0.058 mA |
+| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 1.988, sigma 0.064 mA | 1.966, 0.066 mA | 1.997, 0.061 mA |
+| trickle | 0.15 to 0.25 mA | 0.181 to 0.227 mA | 0.178 to 0.225 mA | 0.183 to 0.228 mA |
+| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.1995, sigma 0.0102 mA | 0.1961, 0.0104 mA | 0.2017, 0.0097 mA |
 | detector | 2.94 to 3.06 V | 2.992 to 3.000 V | 2.992 to 3.000 V | 2.992 to 3.000 V |
 | eoc | 0.14 to 0.26 mA | 0.158 to 0.192 mA | 0.150 to 0.184 mA | 0.168 to 0.202 mA |
-| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1788, sigma 0.0083 mA | 0.1707, 0.0083 mA | 0.1888, 0.0080 mA |
+| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1787, sigma 0.0083 mA | 0.1707, 0.0083 mA | 0.1885, 0.0080 mA |
 | eoc_off | at most 1 uA | 0 uA | 0 uA | 0 uA |
 | eoc_edges (own) | exactly 3 | 3 in every sample | 3 | 3 |
-| drain | at most 2 uA | 0.11 nA | 0.10 nA | 0.34 nA |
-| quiescent | at most 60 uA at tt | 29.4 uA | | |
-| pd_vin | at most 1 uA | 0.58 nA | 0.44 nA | 2.5 nA |
-| pd_cell | at most 2 uA | 2 pA | 9 pA | 11 pA |
-| wakeup | 1.7 to 2.3 mA | 1.977 mA | 1.951 mA | 1.988 mA |
-| wakeup_time (stretch) | at most 50 us | 194 us, pending | 262 us | 146 us |
+| drain | at most 2 uA | 0.12 nA | 0.11 nA | 0.36 nA |
+| quiescent | at most 60 uA at tt | 33.1 uA | | |
+| pd_vin | at most 1 uA | 0.71 nA | 0.52 nA | 2.9 nA |
+| pd_cell | at most 2 uA | 13 pA | 20 pA | 31 pA |
+| wakeup | 1.7 to 2.3 mA | 1.976 mA | 1.950 mA | 1.987 mA |
+| wakeup_time (stretch) | at most 50 us | 204 us, pending | 271 us | 155 us |
 | buffer_pm | at least 60 deg | 74.5 deg | 70.4 deg | 78.7 deg |
 | loop_pm | at least 45 deg | 89.7 deg | 90.0 deg | 89.7 deg |
 | function_tt, function | 4 phases | 4 | 4 | 4 |
 | rearm (own) | at least 15 mV | 49.4 mV | 45.2 mV | 58.2 mV |
-| reverse (own) | at most 3 uA | 2.04 uA | 1.88 uA | 1.10 uA |
+| reverse (own) | at most 3 uA | 2.59 uA | 2.24 uA | 1.78 uA |
+| collapse.en_peak_ua (printed, no limit) | | 338 uA | 319 uA | 359 uA |
 | buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
-| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.573 mA |
-| restart_near (own, 4.195 V) | at least 0.14 mA | 0.308 mA | 0.303 mA | 0.336 mA |
+| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.572 mA |
+| restart_near (own, 4.195 V) | at least 0.14 mA | 0.308 mA | 0.302 mA | 0.336 mA |
+| vset (own, cells 2.5, 2.8, 3.7, 4.2 V) | -0.1 to 0.1 V | -9.7 to 9.1 mV | 3.2 to 39.1 mV | -51.1 to 11.4 mV |
+| track_hold (own) | no EN fall | 0 | 0 | 0 |
+| track_step (own) | -10 to 10 % | -0.013 to 0.014 % | -0.014 to 0.007 % | -0.008 to 0.034 % |
+| quiescent_track (own) | at most 60 uA at tt | 32.2 uA | | |
+| track_cc (own, 4.0, 3.55, 3.1 V) | 1.7 to 2.3 mA | 1.790 to 2.110 mA | 1.802 to 2.106 mA | 1.761 to 2.106 mA |
+| track_trickle (own) | 0.15 to 0.25 mA | 0.175 to 0.218 mA | 0.173 to 0.218 mA | 0.175 to 0.215 mA |
+| track_float (own) | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.198 to 4.208 V | 4.200 to 4.210 V |
+| track_eoc (own) | 0.14 to 0.26 mA | 0.155 to 0.189 mA | 0.152 to 0.186 mA | 0.160 to 0.193 mA |
 | core_offset (kinchg_core, own) | -5.7 to 5.7 mV, 3 sigma of 30 | mean 1.46, sigma 1.64 mV, pending | 1.03, 1.54 mV | 3.72, 1.80 mV, pending |
-| model_float (model against transistors) | at most 5 mV | 1.42 mV | 1.31 mV | 2.08 mV |
-| efficiency (stretch, model) | at least 72 % | 69.80 %, pending | 69.85 % | 69.73 % |
+| model_float (model against transistors) | at most 5 mV | 1.31 mV | 1.21 mV | 1.98 mV |
+| model_edges (own, model) | exactly 3 | 3 | 3 | 3 |
+| efficiency (stretch, model, LiCoO2 cell, VIN 5.0 V) | at least 72 % | 74.90 % | 74.96 % | 74.82 % |
+| efficiency of the example cell (printed) | | 69.62 % | 69.67 % | 69.54 % |
+| track_efficiency (own, model, LiCoO2 cell, VIN on V_T) | at least 85 % | 87.85 % | 87.25 % | 88.37 % |
+| track_efficiency of the example cell (printed) | | 86.08 % | 85.63 % | 86.39 % |
 
-Every current row holds its mean and 3 sigma inside the limits at every corner, but some only just. The tightest
-margins are the lowest constant current at ss (mean minus 3 sigma 1.704 mA against 1.7 mA) and ff (1.716 mA),
-end of charge at ss (0.146 mA against 0.14 mA) and trickle at ss (0.165 mA against 0.15 mA). Float is centred
-2 to 5 mV high with a sigma of about 3 mV. All 93 float-bench runs of the CI run counted exactly 3 EOC edges.
+Margins, as mean and sigma over the samples. Every fixed-VIN current row holds its mean and 3 sigma inside
+the limits at every corner, but some only just: the lowest constant current at ss (30 samples: mean minus
+3 sigma 1.703 mA against 1.7 mA) and ff (1.716 mA), end of charge at ss (0.146 mA against 0.14 mA) and trickle
+at ss (0.165 mA against 0.15 mA). Float is centred 2 to 5 mV high with a sigma of about 3 mV. All 93
+float-bench runs counted exactly 3 EOC edges.
 
-On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
-6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows,
-which include that offset, are met with 11 mV or more to spare.
+The tracked rows draw 10 samples, so their margins rest on 10. The tracked constant current is the thinnest of
+all: the lowest of its three readings in each sample has a mean of 1.905 mA and a sigma of 0.075 mA at tt
+(1.919 and 0.078 at ss, 1.870 and 0.070 at ff), so mean minus 3 sigma is 1.679, 1.685 and 1.660 mA, below the
+1.7 mA limit: the mean sits 2.7, 2.8 and 2.4 sigma above it, and every sample holds it. It reads 1 to 2.5 % below the
+fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where the kc_chain block run
+gives 0.975 to 0.981 of full current (0.40 to 0.50 V of VSD, tt), and V_HR is lowest at ff, 70 C (0.41 V;
+VIN - BAT at end of charge reads 0.39 V there).
+This stands in `signoff/pending` (track_cc_margin). The other tracked rows keep 3 sigma: trickle mean minus
+3 sigma 0.158, 0.155 and 0.160 mA; end of charge 0.149, 0.146 and 0.155 mA; float 4.1943 to 4.2130 V over
+the three corners (sigma 2.6 to 3.0 mV).
+
+On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma
+reads 6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which include that offset, are met with 11 mV
+or more to spare.
 
 ## Behavioural model
 
@@ -262,11 +295,11 @@ unit wired to REF), which LVS catches.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench, with the float and charge benches, once at four more corners
-(ss at 0 C and 5.5 V, ff at 70 C and 4.5 V, and each transistor corner with the other passives), outside CI.
-The results are in doc/crossings.md. Every row was met there except the stretch row wakeup_time. Those runs are
-of the circuits before the tracking mode (commit 0c83f5d) and were not repeated for this version, which adds
-kc_track and kc_uvlo and moves the UVLO trips.
+`make crossings` runs each block's shortest bench, with the float, charge and track benches, once at four more
+corners (ss at 0 C and 5.5 V, ff at 70 C and 4.5 V, and each transistor corner with the other passives), on
+nominal devices, outside CI. The results are in doc/crossings.md, from a run on the circuits and benches of
+commit ad6453c. Every row was met there except the stretch row wakeup_time. vset keeps only 10 mV and 5 mV of
+its 0.1 V limit at the two crossings that swap the passives, because V_HR follows the resistor corner.
 
 ## Building and testing
 
@@ -288,6 +321,43 @@ while core_offset stands in `signoff/pending`, so kc_core is not signed off.
 | `signoff sim signoff/kinchg.toml BENCH --corner tt` | one bench at one corner while designing |
 | `.ci/run` | installs what the build uses, runs `make test` with an empty HOME under `time`, prints each bench's core-seconds (`benches/cost.py`) and `signoff/pending` |
 
+### Sign-off cost
+
+`make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine. It
+does not: it stands in `signoff/pending` (signoff_cost) with three attempts and an analysis in doc/failures.md.
+The figures are from `.ci/run` on a clean clone of commit 0e06bdc on 2026-12-24 (8 cores, four signoff jobs at a time, with other simulations sharing the machine for most of the run): `make test` took 91 minutes and 312 core-minutes (user 18598 s, system 136 s). The run folders below sum to 340 minutes, more than that, because the machine was overloaded and they count waiting time as well.
+
+| configuration | group | bench | runs | core-seconds |
+|---|---|---|---|---|
+| kinchg | rows | float | 93 | 6570 |
+| kinchg | rows | current | 90 | 4455 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 2295 |
+| kinchg | rows | detector | 30 | 1561 |
+| kinchg | rows | wakeup | 3 | 1058 |
+| kinchg | fault kc_track_tap_unit | track | 3 | 967 |
+| kinchg | rows | collapse | 3 | 718 |
+| kinchg | rows | track | 3 | 621 |
+| kinchg | rows | agree | 3 | 476 |
+| kinchg | rows | efficiency | 3 | 314 |
+| kinchg | rows | track_efficiency | 3 | 314 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 245 |
+| kinchg | rows | charge | 3 | 145 |
+| kinchg | rows | loop | 3 | 132 |
+| kinchg | rows | quiescent | 1 | 53 |
+| kinchg | rows | powerdown | 3 | 9 |
+| kinchg | rows | drain | 3 | 8 |
+| kinchg | rows | buffer | 3 | 1 |
+| kinchg | all | | 283 | 19942 |
+| kinchg_core | rows | core | 90 | 473 |
+| kinchg_core | all | | 90 | 473 |
+
+The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
+last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU
+time; where more runs than cores share the machine it also counts their waiting, and reads high; `time make test` also counts the
+netlisting, the layout, the model's compilation, pytest and signoff's own checks. A fault's row reruns its bench
+at every corner and sample of that row. The float bench carries the float, end-of-charge, re-arm, EOC-edge and
+tracked float rows in one run, and the current bench the constant-current, trickle and tracked current rows.
+
 Benches are plain ngspice decks in `benches/`, one for each bench of the sign-off configuration. The loop bench
 is run by `benches/loop.py`, which first takes its deck through a wake-up transient and seeds the AC operating
 point from the last point, because the comparator, the ARM latch and V_REF each hold more than one state there
@@ -298,10 +368,10 @@ takes a 1 uF cell from 2.8 V through all four phases and `benches/phases.py` cou
 
 ![charge bench at tt](doc/charge.png)
 
-The plot is the tt charge run that `make plots` made at commit 44b751e (the circuits of bbf068f), on the extracted kc_core and the schematics of the other blocks
-(`make plots`, generated by `doc/plot_charge.py`). Trickle starts about 190 us after PD falls, because node O
-charges on the 10 nA trickle tail. When TRK falls at 3.06 V the current peaks at 2.48 mA and stays above 2.3 mA
-for 4.4 us before it settles at 2.0 mA. That step lies below the 3.1 V where the charge bench starts to judge
+The plot is the tt charge run that `make plots` made at commit ad6453c, on the extracted kc_core and the
+schematics of the other blocks (generated by `doc/plot_charge.py`). Trickle starts about 210 us after PD falls,
+because node O charges on the 10 nA trickle tail. About 20 us after TRK falls (3.04 V) the current peaks at
+2.48 mA and stays above 2.3 mA for 4.2 us before it settles at 2.0 mA. That step lies below the 3.1 V where the charge bench starts to judge
 constant current, so no row covers it.
 
 Figures that the project computes outside ngspice are Python in `benches/`, each with pytest tests in `tests/`

@@ -22,7 +22,7 @@ comparator watches the OTA's own output and raises EOC there, which is 0.2 mA of
 Below 3.0 V the detector raises TRK and the OTA tail is cut to a tenth, so a deep-discharged cell is brought up at
 0.2 mA (trickle). TRK falls again at about 3.04 V on the way up.
 
-After end of charge the charge path is open and the cell sees only the detector's draw (1.6 to 2.0 uA). EOC stays
+After end of charge the charge path is open and the cell sees only the draw of the detector and kc_uvlo (1.7 to 2.1 uA). EOC stays
 high until the charge current that the OTA would give exceeds I_T/2, which is about 50 mV below float, and a
 top-up then starts at about half current.
 
@@ -43,48 +43,64 @@ top-up then starts at about half current.
 
 ## Electrical characteristics
 
-Transistor figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit adac16d
-(2026-12-23, 11:50 to 12:21 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
+Transistor figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 0e06bdc
+(2026-12-24, 02:53 to 04:35 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
 schematics of the other blocks, at tt (5.0 V, 27 C), ss (4.5 V, 0 C, high passives) and ff (5.5 V, 70 C, low
-passives). The circuits have not changed since that run. Minimum and maximum are over the three corners and,
-where a row draws them, over 10 fixed-seed mismatch samples at each corner; typical is the tt value (the mean of
-the tt samples where there are samples). Model figures come from the behavioural model with its parameters from
-the block runs at the same corner, and say so. Cell at the BAT pin through 2 ohm, VBG 1.2 V, IBIAS 100 nA.
+passives). Minimum and maximum are over the three corners and, where a row draws them, over 10 fixed-seed
+mismatch samples at each corner; typical is the tt value (the mean of the tt samples where there are samples).
+Model figures come from the behavioural model with its parameters from the block runs at the same corner, and
+say so; they are from `signoff sim` runs of commit ad6453c at tt, ss and ff. Cell at the BAT pin through
+2 ohm, VBG 1.2 V, IBIAS 100 nA. Tracked figures have VIN on the bench regulator (the 5.0 V link behind 5 ohm,
+following 2 V(VSET) with a 200 us lag).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | float voltage | charge current at the end-of-charge point, cell ramp 40 mV/ms | 4.199 | 4.203 | 4.212 | V | transistors, float bench |
 | float voltage, 30 samples | mean at each corner (sigma 2.6 to 2.9 mV) | 4.2017 | 4.2020 | 4.2047 | V | transistors, float bench |
-| float shift with ramp rate | ramp rate halved | 0.97 | 0.99 | 1.01 | mV | transistors, float bench |
+| float shift with ramp rate | ramp rate halved | 0.97 | 0.97 | 0.99 | mV | transistors, float bench |
 | constant current | cell at 3.1, 3.55 and 4.0 V | 1.802 | 1.985 | 2.162 | mA | transistors, current bench |
 | trickle current | cell at 2.8 V | 0.178 | 0.204 | 0.228 | mA | transistors, current bench |
-| end-of-charge current | EOC rises | 0.150 | 0.180 | 0.202 | mA | transistors, float bench |
+| end-of-charge current | EOC rises | 0.150 | 0.179 | 0.202 | mA | transistors, float bench |
 | charge current after end of charge | | | 0 | 0 | uA | transistors, float bench |
 | re-arm | below the end-of-charge voltage | 45.2 | 49.4 | 58.2 | mV | transistors, float bench |
 | detector falling trip | TRK rises | 2.992 | 2.996 | 3.000 | V | transistors, detector bench |
-| detector rising trip | TRK falls, nominal devices | 3.040 | 3.040 | 3.040 | V | kc_det block run (agree bench) |
-| quiescent current | VIN current minus cell current, constant current at 3.7 V | | 29.4 | | uA | transistors, quiescent bench (tt only) |
-| detector current from the cell | EN high, cell at 3.7 V, nominal devices | 1.62 | 1.76 | 1.95 | uA | kc_det block run (agree bench) |
-| VIN current in power-down | PD high, cell at 3.7 V | | 0.58 | 2.5 | nA | transistors, powerdown bench |
-| cell current in power-down | PD high, cell at 3.7 V | | 2 | 11 | pA | transistors, powerdown bench |
-| cell drain with VIN at 0 V | cell at 3.7 V | | 0.11 | 0.34 | nA | transistors, drain bench |
-| reverse current | largest 100 us mean while VIN collapses or sits at 3.5 V | | 2.04 | 2.04 | uA | transistors, collapse bench |
-| charge current after wake-up | PD falls, cell at 3.7 V | 1.951 | 1.977 | 1.988 | mA | transistors, wakeup bench |
-| wake-up time | PD falls to within 10 % of final current, worst of the cell at 3.7, 2.8 and 4.1 V, which is the 2.8 V trickle case (stretch target 50 us, not met) | 146 | 194 | 262 | us | transistors, wakeup bench |
+| detector rising trip | TRK falls | 3.036 | 3.040 | 3.045 | V | transistors, detector bench |
+| quiescent current | VIN current minus cell current, constant current at 3.7 V | | 33.1 | | uA | transistors, quiescent bench (tt only) |
+| current from the cell, EN high | detector and kc_uvlo, cell at 3.7 V, nominal devices | 1.72 | 1.86 | 2.04 | uA | kc_det, kc_bias and kc_uvlo block runs (agree bench) |
+| VIN current in power-down | PD high, cell at 3.7 V | | 0.71 | 2.9 | nA | transistors, powerdown bench |
+| cell current in power-down | PD high, cell at 3.7 V | | 13 | 31 | pA | transistors, powerdown bench |
+| cell drain with VIN at 0 V | cell at 3.7 V | | 0.12 | 0.36 | nA | transistors, drain bench |
+| reverse current | largest 100 us mean while VIN collapses or sits at 3.5 V | | 2.59 | 2.59 | uA | transistors, collapse bench |
+| cell current pulse at EN's rise | VIN ramping up through the UVLO, peak within 5 us of EN rising, about 20 ns wide | 319 | 338 | 359 | uA | transistors, collapse bench |
+| charge current after wake-up | PD falls, cell at 3.7 V | 1.950 | 1.976 | 1.987 | mA | transistors, wakeup bench |
+| wake-up time | PD falls to within 10 % of final current, worst of the cell at 3.7, 2.8 and 4.1 V, which is the 2.8 V trickle case (stretch target 50 us, not met) | 155 | 204 | 271 | us | transistors, wakeup bench |
+| restart current | wake-up, 40 us VIN sag and 5 us PD pulse at 4.18 V; wake-up at 4.195 V | 0.572 | 0.587 | 0.604 | mA | transistors, wakeup bench (4.195 V: 0.302 to 0.336 mA) |
 | charge loop phase margin | float point, R_S 0.5 and 5 ohm, 4.7 uF and 75 F | 89.7 | 89.7 | 90.0 | deg | transistors, loop bench |
 | reference buffer phase margin | with its divider and load | 70.4 | 74.5 | 78.7 | deg | transistors, buffer bench |
-| model and transistors, float | difference, nominal devices | | 1.42 | 2.08 | mV | agree bench, model against transistors (ss 1.31) |
-| efficiency, whole charge | 25 mAh cell from 2.5 V, VIN 5.0 V (stretch 72 %, not met) | 69.73 | 69.80 | 69.85 | % | model, efficiency bench |
-| charge time, whole charge | 25 mAh cell from 2.5 V to end of charge | 17.95 | 18.03 | 18.26 | h | model, efficiency bench |
+| VSET error | 2 VSET - max(BAT + 0.45 V, 3.8 V), cells 2.5, 2.8, 3.7 and 4.2 V, nominal devices | -51 | | 39 | mV | transistors, track bench (tt -9.7 to 9.1 mV) |
+| V_HR | VSET law above the floor, nominal devices | 0.411 | 0.446 | 0.480 | V | kc_track block runs (agree bench; ff, tt, ss) |
+| V_FLOOR | VSET law below the floor, nominal devices | 3.812 | 3.815 | 3.821 | V | kc_track block runs (agree bench) |
+| constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.761 | 1.943 | 2.110 | mA | transistors, current bench |
+| trickle current, tracked | cell at 2.8 V | 0.173 | 0.196 | 0.218 | mA | transistors, current bench |
+| float voltage, tracked | as above, VIN on the regulator | 4.198 | 4.203 | 4.210 | V | transistors, float bench |
+| end-of-charge current, tracked | EOC rises | 0.152 | 0.176 | 0.193 | mA | transistors, float bench |
+| VIN minus BAT at end of charge, tracked | nominal devices | 0.39 | 0.43 | 0.47 | V | transistors, float bench |
+| charge current step when the regulator engages | 1 ms after VIN moves from 5.0 V to V_T, cells 3.7 and 4.18 V | -0.014 | | 0.034 | % | transistors, track bench |
+| quiescent current, tracked | constant current at 3.7 V, VIN on V_T | | 32.2 | | uA | transistors, track bench (tt only) |
+| model and transistors, float | difference, nominal devices | 1.21 | 1.31 | 1.98 | mV | agree bench, model against transistors |
+| efficiency, whole charge | 25 mAh LiCoO2 cell from empty, VIN 5.0 V | 74.82 | 74.90 | 74.96 | % | model, efficiency bench (example cell 69.54 to 69.67 %) |
+| efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.25 | 87.85 | 88.37 | % | model, track_efficiency bench (example cell 85.63 to 86.39 %) |
+| charge time, whole charge | 25 mAh LiCoO2 cell from empty to end of charge, VIN 5.0 V | 15.46 | 15.58 | 15.86 | h | model, efficiency bench |
 | core area | kc_core as drawn, 82.98 x 231.87 um | | 19 241 | | um^2 | layout |
 
-The tightest margins are the constant current at ss (30-sample mean minus 3 sigma 1.704 mA against 1.7 mA)
-and the end-of-charge current at ss (0.146 mA against 0.14 mA). The model figures are from the CI run of
-commit e0fcdc9 (2026-12-23, 16:43 to 17:23 UTC), which gave every transistor figure of the table exactly again.
+The tightest margins are the tracked constant current (mean minus 3 sigma of the lowest reading 1.660 mA at ff
+over 10 samples, below 1.7 mA although every sample holds it), the constant current at ss (30-sample mean
+minus 3 sigma 1.703 mA against 1.7 mA) and the end-of-charge current at ss (0.146 mA against 0.14 mA).
 
-The model's whole charge at tt spends 4.47 h in trickle (2.41 mWh into the cell of 4.93 mWh from VIN),
-10.86 h in constant current (75.38 of 108.61 mWh) and 2.71 h in constant voltage (11.36 of 14.20 mWh).
-Constant voltage is counted from the point where the current falls below 95 % of its peak.
+The model's whole charge of the LiCoO2 cell at tt and VIN 5.0 V spends 1.34 h in trickle (0.74 mWh into the
+cell of 1.51 mWh from VIN), 10.80 h in constant current (80.23 of 107.92 mWh) and 3.44 h in constant voltage
+(16.14 of 20.21 mWh). Constant voltage is counted from the point where the current falls below 95 % of its
+peak.
 
 ## Operating sequences
 
@@ -92,7 +108,7 @@ Constant voltage is counted from the point where the current falls below 95 % of
 falling, against VBG in kc_bias) and the cell plus V_OK (0.235 V rising, 0.152 V falling at tt, in kc_uvlo). EN
 rises about 18 us after PD falls, once kc_uvlo's own bias is up. TRK starts high and EOC starts high. V_REF slews up from 0 V, and no current flows while
 it is below the cell. The detector decides TRK before V_REF passes the cell, the OTA output rises through I_T/10,
-EOC falls and the pass device ramps. With the cell at 3.7 V the current has settled about 45 us after PD falls (tt).
+EOC falls and the pass device ramps. With the cell at 3.7 V the current has settled about 53 us after PD falls (tt).
 In trickle the OTA's output node charges on the 10 nA trickle tail, so the current takes 150 to 260 us (wake-up
 time in the table).
 
@@ -106,7 +122,7 @@ detector running, so EOC and TRK still report the cell. CHEN high closes the pat
 **VIN dropout.** Below the floor or below BAT + V_OK the UVLO takes EN low and the charger powers down as with
 PD. When VIN falls
 below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell, so no current flows back
-(2.04 uA at most while VIN collapses, which is the detector's and the well selector's draw). With VIN at 0 V the
+(2.59 uA at most as a 100 us mean while VIN collapses, which is the detector's and the well selector's draw with the charge of EN's rise). With VIN at 0 V the
 cell sees 0.34 nA at most.
 
 **End of charge and re-arm.** EOC rises where the OTA output falls to I_T/10, which is where V_BAT = V_REF, and
@@ -121,23 +137,24 @@ starts at about half current and ends at the next end of charge. After a power-u
 cell's own voltage at end of charge by R_S times the end-of-charge current: 0.4 mV at the 2 ohm of the
 testbenches, 1 mV at 5 ohm. A larger R_S lengthens the constant-voltage phase, because the cell reaches float
 later in the taper. The charge loop was checked for stability from 0.5 to 5 ohm with 4.7 uF and 75 F cell
-models. The detector draws 1.6 to 2.0 uA from the cell whenever EN is high, including after end of charge.
-A 25 mAh cell charges in about 18 h from 2.5 V (model), because 2 mA is 0.08 C and a deep-discharged cell
-spends over 4 h in trickle.
+models. The detector and kc_uvlo draw 1.7 to 2.1 uA from the cell whenever EN is high, including after end of charge.
+A 25 mAh LiCoO2 cell charges in about 15.6 h from empty (model, 1.3 h of it in trickle), because 2 mA is
+0.08 C; the example cell, whose curve sits lower, takes 18.0 h from 2.5 V and spends over 4 h in trickle.
 
 **VIN rail.** At a fixed VIN the range is 4.5 to 5.5 V. Efficiency falls as VIN rises, since the pass device
 drops VIN - V_BAT at the full charge current, so a linear charger at 5.0 V cannot exceed the cell's mean voltage
-over 5.0 V.
+over 5.0 V: 74.9 % for the LiCoO2 cell at tt (model), and 87.9 % with VIN on V_T.
 
 **Tracking.** A link regulator that sets VIN to 2 VSET holds VIN at V_T = max(BAT + V_HR, V_FLOOR), with
-V_HR = 0.45 V at tt (about 0.50 V at ss, 0 C and 0.39 V at ff, 70 C, since it is a current times a res_high_po
-resistance) and V_FLOOR = 3.8 V. The regulator must treat a VSET below 1.25 V as no target and then pass the
-link, because VSET is at 0 V until EN rises. The pass device then runs at 0.4 V or more of VSD, where it gives
-about 2 % less current than in saturation. kc_track draws 3.4 to 4.2 uA with a 1 Mohm load, 0.3 uA of it from
+V_HR = 0.45 V at tt (0.48 V at ss, 0 C and 0.41 V at ff, 70 C in kc_track's block runs, since it is a current
+times a res_high_po resistance) and V_FLOOR = 3.8 V. The regulator must treat a VSET below 1.25 V as no target
+and then pass the link, because VSET is at 0 V until EN rises. The pass device then runs at about 0.4 V of VSD
+(0.39 to 0.47 V of VIN - BAT at end of charge on the bench), where it gives 2 to 2.5 % less current than at
+1 V, so the tracked constant current reads 1 to 2.5 % below the fixed-VIN one. kc_track draws 3.4 to 4.2 uA with a 1 Mohm load, 0.3 uA of it from
 the cell while EN is high.
 
 **No cell.** With BAT open the charger drives only the pin's capacitance. It charges to the end-of-charge point
-at once, the detector's 1.6 to 2 uA then discharges it by the re-arm step, and the cycle repeats, so EOC
+at once, the 1.7 to 2.1 uA of the detector and kc_uvlo then discharges it by the re-arm step, and the cycle repeats, so EOC
 toggles. This case was not simulated. A system that needs to detect a missing cell can watch for that toggling.
 
 **Inputs.** VBG and IBIAS must be at 0 V and 0 A when VIN is 0, as the die's reference gives them. PD and CHEN
@@ -146,11 +163,12 @@ point does not depend on it.
 
 ## Plots
 
-Every plot is made by `make plots` from its own tt run under build/plots, by the generator named.
+Every plot is made by `make plots` from its own tt run under build/plots, by the generator named. The plots
+here were made at commit ad6453c.
 
 ![charge profiles](profiles.png)
 
-The model's whole charge of the 25 mAh cell (left, efficiency bench at tt, `doc/plot_profiles.py`) beside the
+The model's whole charge of the 25 mAh LiCoO2 cell (left, efficiency bench at tt, `doc/plot_profiles.py`) beside the
 transistor charge bench, which takes a 1 uF cell through the same four phases in milliseconds (right, extracted
 kc_core, charge bench at tt). The dotted lines mark the phases that the efficiency bench counts.
 
@@ -171,6 +189,12 @@ TRK against V(BAT) on the detector bench's ramp down to 2.8 V and back (tt, `doc
 ![wake-up](wakeup.png)
 
 Charge current, EOC and TRK after PD falls with the cell at 3.7 V (wakeup bench at tt, `doc/plot_wakeup.py`).
+
+![tracking](track.png)
+
+VIN, 2 VSET, the cell and the charge current on the track bench (tt, `doc/plot_track.py`): four wake-ups at
+cells of 2.5, 2.8, 3.7 and 4.18 V, each at the link's 5.0 V until VSET rises and the regulator pulls VIN down to
+V_T (the 3.8 V floor for the two low cells, BAT + V_HR above it), then end of charge at 4.2 V with VIN held.
 
 ![kc_core layout](kc_core.png)
 

@@ -232,7 +232,7 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   pays a fixed cost before its own stimulus: about 7 s of subcircuit and parameter expansion for some 600 kit
   devices, and 15 to 25 s for the wake-up from PD falling, whose events (the bias kick, V_REF's slew, the
   detector's decision, EOC's first fall) each take a few hundred 2 ns steps at trtol 1 and reltol 1e-5. The
-  float and current benches run 93 times each. Attempt 1: the benches were shortened (ramps that span only their
+  float bench runs 93 times and the current bench 90. Attempt 1: the benches were shortened (ramps that span only their
   trips, a collapse profile slow only near the cell, wider maximum steps), which cut the float run from 58 s to
   43 s and the detector run from 35 s to about 27 s of CPU on a lightly loaded machine (tt, nominal devices), with
   every figure within its printed resolution (float 4.20266 to 4.20264 V, shift 0.987 to 0.975 mV, end of
@@ -244,6 +244,14 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   Attempt 3: signoff runs on four cores, because with all eight busy the same run takes about a third more CPU
   time (43 s against 57 s). The tracked cases that the float and current benches now carry add about a third to
   each of their runs, so the whole run stays well above 100 core-minutes (README cost table).
+  Analysis, from a float run of tt sample 1 of the CI run of 0e06bdc repeated with the transient stopped at
+  0.3 ms: the wake-up and its settling take 4176 of the run's 8476 time points and 31 of its 37 s of CPU to that
+  point, about half of the whole run. Three events make most of them: PD's fall (634 points in 5 us), EN's rise
+  (1750 points in 5 us) and EOC's first fall (about 900 points). Every run of the float, current and detector
+  benches pays a wake-up, and they run 93, 90 and 30 times, so at the float bench's 31 s each the wake-ups alone
+  come to about 110 core-minutes, and each run also spends about 5 s reading the netlist and models before its transient. With the
+  sample counts and corners kept, 100 core-minutes needs every run at about a third of its present cost, which
+  the benches cannot give while each run must wake the charger from PD.
 
 ## Behavioural model
 
