@@ -74,12 +74,14 @@ order, so new devices anywhere earlier would have drawn every sampled row afresh
 ## Tracking mode
 
 The link's regulator sets VIN to 2 VSET, so VIN follows V_T = max(BAT + V_HR, V_FLOOR). V_HR is 0.45 V at tt. It
-is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and
-0.41 V at ff, 70 C (kc_track's block runs in the agree bench of ad6453c). V_FLOOR is 3.8 V, a resistor ratio times VBG, 0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against 3.615 V at ff, block runs). It is set where the core's bias input and the
-kc_bias sinks keep their headroom at ss, 0 C, so the bias input was not rebuilt for a lower one. The cell-referred
-UVLO lets EN rise once VIN is 0.235 V above the cell (0.152 V falling) and above the 3.62 V floor (3.56 V
-falling). V_OK is the same kind of I x R term as V_HR, so the two move together. Tracking uses about 0.4 V
-of headroom (0.39 to 0.47 V of VIN - BAT at end of charge on the float bench), above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
+is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and 0.41 V at
+ff, 70 C (kc_track's block runs in the agree bench of ad6453c). V_FLOOR is 3.8 V, a resistor ratio times VBG,
+0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against
+3.615 V at ff, block runs). It is set where the core's bias input and the kc_bias sinks keep their headroom at ss,
+0 C, so the bias input was not rebuilt for a lower one. The cell-referred UVLO lets EN rise once VIN is 0.235 V
+above the cell (0.152 V falling) and above the 3.62 V floor (3.56 V falling). V_OK is the same kind of I x R term
+as V_HR, so the two move together. Tracking uses about 0.4 V of headroom (0.39 to 0.47 V of VIN - BAT at end of
+charge on the float bench), above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
 
 VSET is half the target, so kc_track's output sits far below VIN and the loop cannot chase its own dropout.
 While EN is low VSET is at VSS, the regulator passes the link unregulated, and the charger wakes at the link's
@@ -163,19 +165,18 @@ at ss (0.165 mA against 0.15 mA). Float is centred 2 to 5 mV high with a sigma o
 float-bench runs counted exactly 3 EOC edges.
 
 The tracked rows draw 10 samples, so their margins rest on 10. The tracked constant current is the thinnest of
-all: the lowest of its three readings in each sample has a mean of 1.905 mA and a sigma of 0.075 mA at tt
-(1.919 and 0.078 at ss, 1.870 and 0.070 at ff), so mean minus 3 sigma is 1.679, 1.685 and 1.660 mA, below the
-1.7 mA limit: the mean sits 2.7, 2.8 and 2.4 sigma above it, and every sample holds it. It reads 1 to 2.5 % below the
-fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where the kc_chain block run
-gives 0.975 to 0.981 of full current (0.40 to 0.50 V of VSD, tt), and V_HR is lowest at ff, 70 C (0.41 V;
-VIN - BAT at end of charge reads 0.39 V there).
-This stands in `signoff/pending` (track_cc_margin). The other tracked rows keep 3 sigma: trickle mean minus
-3 sigma 0.158, 0.155 and 0.160 mA; end of charge 0.149, 0.146 and 0.155 mA; float 4.1943 to 4.2130 V over
-the three corners (sigma 2.6 to 3.0 mV).
+all: the lowest of its three readings in each sample has a mean of 1.905 mA and a sigma of 0.075 mA at tt (1.919
+and 0.078 at ss, 1.870 and 0.070 at ff), so mean minus 3 sigma is 1.679, 1.685 and 1.660 mA, below the 1.7 mA
+limit: the mean sits 2.7, 2.8 and 2.4 sigma above it, and every sample holds it. It reads 1 to 2.5 % below the
+fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where the kc_chain block run gives
+0.975 to 0.981 of full current (0.40 to 0.50 V of VSD, tt), and V_HR is lowest at ff, 70 C (0.41 V; VIN - BAT at
+end of charge reads 0.39 V there). This stands in `signoff/pending` (track_cc_margin). The other tracked rows keep
+3 sigma: trickle mean minus 3 sigma 0.158, 0.155 and 0.160 mA; end of charge 0.149, 0.146 and 0.155 mA; float
+4.1943 to 4.2130 V over the three corners (sigma 2.6 to 3.0 mV).
 
-On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma
-reads 6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which include that offset, are met with 11 mV
-or more to spare.
+On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
+6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which
+include that offset, are met with 11 mV or more to spare.
 
 ## Behavioural model
 
@@ -207,8 +208,8 @@ example battery cell (Modelica.Electrical.Batteries.ParameterRecords.ExampleData
 whose curve averages 3.56 V. The efficiency rows are judged on the LiCoO2 cell and print the example cell's
 figure beside it (eta_example_pct).
 
-The tt column is what the efficiency bench printed at tt in a `signoff sim` run of the circuits of this
-version (VIN 5.0 V, nominal devices).
+The tt column is what the efficiency bench printed at tt in a `signoff sim` run of commit ad6453c (VIN 5.0 V,
+nominal devices).
 
 | parameter | meaning | block run (benches/blocks.py) | tt |
 |---|---|---|---|
@@ -223,8 +224,8 @@ version (VIN 5.0 V, nominal devices).
 | idet_a | current from the cell with EN high, detector and kc_uvlo | kc_det with kc_bias and kc_uvlo, cell at 3.7 V | 1.86 uA |
 | kfloor_rise, kfloor_fall | floor trips over VBG | kc_bias with kc_uvlo, VIN ramped 3.3 to 3.9 V and back, cell 2.5 V | 3.0137, 2.9634 |
 | vok_rise, vok_fall | VIN - BAT at EN's edges | VIN ramped 3.75 to 4.3 V and back, cell 3.7 V | 0.2263, 0.1465 V |
-| v_hr, v_floor | VSET law | kc_track driven by kc_bias and kc_uvlo, BAT swept | 0.4484, 3.8147 V |
-| iq_a | VIN current not delivered to the cell | whole kinchg at 3.7 V, VSET loaded | 31.54 uA |
+| v_hr, v_floor | VSET law | kc_track driven by kc_bias and kc_uvlo, BAT swept | 0.4456, 3.8146 V |
+| iq_a | VIN current not delivered to the cell | whole kinchg at 3.7 V, VSET loaded | 31.20 uA |
 
 The agree bench (`benches/agree.py`) makes these block runs at its corner, then runs the float bench's
 stimulus on the model and on the transistors and prints the difference of the two float voltages,
@@ -236,10 +237,11 @@ block runs take about a minute. Every bench prints every parameter it used, and 
 values: a block run that cannot run fails the bench. The model's figures in the results table say that they are
 the model's.
 
-On the LiCoO2 cell the efficiency stretch row is met: 74.89 % at tt, 74.94 % at ss and 74.82 % at ff at VIN
-5.0 V (model, `signoff sim` of this version), against 69.60 %, 69.66 % and 69.54 % for the example cell, whose
-bound of 71.3 % belonged to its low curve. With VIN on V_T the charge reads 87.78 %, 87.81 % and 88.81 % (example
-cell 86.02 %, 86.09 % and 86.70 %).
+On the LiCoO2 cell the efficiency stretch row is met: 74.90 % at tt, 74.96 % at ss and 74.82 % at ff at VIN
+5.0 V (model, `signoff sim` of commit ad6453c), against 69.62 %, 69.67 % and 69.54 % for the example cell, whose
+bound of 71.3 % belonged to its low curve. With VIN on V_T the charge reads 87.85 %, 87.25 % and 88.37 % (example
+cell 86.08 %, 85.63 % and 86.39 %). The LiCoO2 cell charges from empty in 15.6 h at tt (1.3 h of trickle, 10.8 h of
+constant current, 3.4 h of constant voltage).
 
 ## Planted faults
 
@@ -258,11 +260,11 @@ both circuit faults are in blocks that stay schematic.
 EN is high only with PD low and VIN above both the floor (3.62 V rising, 3.56 V falling) and the cell plus V_OK
 (0.235 V rising, 0.152 V falling at tt). A VIN sag below either powers the charger down like PD and its return is
 an ordinary wake-up. kc_uvlo lets EN rise only after its own bias is up, so EN rises about 18 us after PD falls;
-with V_OK still near zero while the bias starts, it would otherwise pass a VIN only 0.1 V above the cell. At wake-up V_REF slews up from 0 V
-while EOC is held high, the detector decides TRK, and node O charges once V_REF passes the cell. EOC falls when
-the OTA output exceeds I_T/10, and that first fall sets ARM. Only with ARM set does EOC high switch the
-reference to I_T/2, so a restart near float (a wake-up or a sag at 4.18 V) resumes charging, and after a real
-end of charge EOC falls again only about 50 mV lower.
+with V_OK still near zero while the bias starts, it would otherwise pass a VIN only 0.1 V above the cell. At
+wake-up V_REF slews up from 0 V while EOC is held high, the detector decides TRK, and node O charges once V_REF
+passes the cell. EOC falls when the OTA output exceeds I_T/10, and that first fall sets ARM. Only with ARM set
+does EOC high switch the reference to I_T/2, so a restart near float (a wake-up or a sag at 4.18 V) resumes
+charging, and after a real end of charge EOC falls again only about 50 mV lower.
 
 The comparator node Q sums the OTA output's copy against the reference units, which a PMOS cascode (XMRC) holds
 near their diode's VSD so that the threshold does not move with VIN. XMRC takes the rest of VIN, up to 3.4 V at
@@ -304,11 +306,11 @@ its 0.1 V limit at the two crossings that swap the passives, because V_HR follow
 ## Building and testing
 
 The project needs the machine's `xschem`, `ngspice`, `openvaf`, `magic`, `netgen`, `klayout`, the sky130A kit
-under `PDK_ROOT` and `signoff`, the sign-off command. `make plots` also needs matplotlib. `signoff` judges every row,
-and the project writes no check of its own for what it checks. Only SIGNOFF PASS on the last line of
-`signoff run` is signed off. signoff/kinchg.toml ends in SIGNOFF PASS when its only missed row is the stretch
-row wakeup_time, which is printed and gates nothing. signoff/kinchg_core.toml ends in SIGNOFF OPEN
-while core_offset stands in `signoff/pending`, so kc_core is not signed off.
+under `PDK_ROOT` and `signoff`, the sign-off command. `make plots` also needs matplotlib. `signoff` judges every
+row, and the project writes no check of its own for what it checks. Only SIGNOFF PASS on the last line of `signoff
+run` is signed off. signoff/kinchg.toml ends in SIGNOFF PASS when its only missed row is the stretch row
+wakeup_time, which is printed and gates nothing. signoff/kinchg_core.toml ends in SIGNOFF OPEN while core_offset
+stands in `signoff/pending`, so kc_core is not signed off.
 
 | command | what it does |
 |---|---|
@@ -325,7 +327,10 @@ while core_offset stands in `signoff/pending`, so kc_core is not signed off.
 
 `make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine. It
 does not: it stands in `signoff/pending` (signoff_cost) with three attempts and an analysis in doc/failures.md.
-The figures are from `.ci/run` on a clean clone of commit 0e06bdc on 2026-12-24 (8 cores, four signoff jobs at a time, with other simulations sharing the machine for most of the run): `make test` took 91 minutes and 312 core-minutes (user 18598 s, system 136 s). The run folders below sum to 340 minutes, more than that, because the machine was overloaded and they count waiting time as well.
+The figures are from `.ci/run` on a clean clone of commit 0e06bdc on 2026-12-24 (8 cores, four signoff jobs at a
+time, with other simulations sharing the machine for most of the run): `make test` took 91 minutes and
+312 core-minutes (user 18598 s, system 136 s). The run folders below sum to 340 minutes, more than that, because
+the machine was overloaded and they count waiting time as well.
 
 | configuration | group | bench | runs | core-seconds |
 |---|---|---|---|---|
@@ -352,11 +357,12 @@ The figures are from `.ci/run` on a clean clone of commit 0e06bdc on 2026-12-24 
 | kinchg_core | all | | 90 | 473 |
 
 The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
-last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU
-time; where more runs than cores share the machine it also counts their waiting, and reads high; `time make test` also counts the
-netlisting, the layout, the model's compilation, pytest and signoff's own checks. A fault's row reruns its bench
-at every corner and sample of that row. The float bench carries the float, end-of-charge, re-arm, EOC-edge and
-tracked float rows in one run, and the current bench the constant-current, trickle and tracked current rows.
+last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU time;
+where more runs than cores share the machine it also counts their waiting, and reads high; `time make test` also
+counts the netlisting, the layout, the model's compilation, pytest and signoff's own checks. A fault's row reruns
+its bench at every corner and sample of that row. The float bench carries the float, end-of-charge, re-arm,
+EOC-edge and tracked float rows in one run, and the current bench the constant-current, trickle and tracked
+current rows.
 
 Benches are plain ngspice decks in `benches/`, one for each bench of the sign-off configuration. The loop bench
 is run by `benches/loop.py`, which first takes its deck through a wake-up transient and seeds the AC operating
@@ -371,8 +377,8 @@ takes a 1 uF cell from 2.8 V through all four phases and `benches/phases.py` cou
 The plot is the tt charge run that `make plots` made at commit ad6453c, on the extracted kc_core and the
 schematics of the other blocks (generated by `doc/plot_charge.py`). Trickle starts about 210 us after PD falls,
 because node O charges on the 10 nA trickle tail. About 20 us after TRK falls (3.04 V) the current peaks at
-2.48 mA and stays above 2.3 mA for 4.2 us before it settles at 2.0 mA. That step lies below the 3.1 V where the charge bench starts to judge
-constant current, so no row covers it.
+2.48 mA and stays above 2.3 mA for 4.2 us before it settles at 2.0 mA. That step lies below the 3.1 V where the
+charge bench starts to judge constant current, so no row covers it.
 
 Figures that the project computes outside ngspice are Python in `benches/`, each with pytest tests in `tests/`
 (inputs in tests/cases/): `phases.py` counts the charge bench's phases, `blocks.py` runs and reads the block

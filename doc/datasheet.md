@@ -1,10 +1,11 @@
 # kinchg: linear Li-ion charger macro, SKY130
 
-kinchg charges one Li-ion cell from a 4.5 to 5.5 V rail through trickle, constant current and constant voltage
-to end of charge, and floats it at 4.200 V within 25 mV without trimming. It is a hard macro for the
-power-management die of a wirelessly powered implant, and takes its reference (VBG, 1.2 V) and bias (IBIAS,
-100 nA) from the die. The cell is charged at 2 mA (0.08 C for a 25 mAh cell), and the macro draws about 30 uA of
-its own from VIN while it charges and a few nanoamperes in power-down.
+kinchg charges one Li-ion cell from a 4.5 to 5.5 V rail, or from a link regulator that follows its VSET output
+down to just above the cell, through trickle, constant current and constant voltage to end of charge, and floats
+it at 4.200 V within 25 mV without trimming. It is a hard macro for the power-management die of a wirelessly
+powered implant, and takes its reference (VBG, 1.2 V) and bias (IBIAS, 100 nA) from the die. The cell is charged
+at 2 mA (0.08 C for a 25 mAh cell), and the macro draws about 33 uA of its own from VIN while it charges and a few
+nanoamperes in power-down.
 
 ## How it charges
 
@@ -22,9 +23,9 @@ comparator watches the OTA's own output and raises EOC there, which is 0.2 mA of
 Below 3.0 V the detector raises TRK and the OTA tail is cut to a tenth, so a deep-discharged cell is brought up at
 0.2 mA (trickle). TRK falls again at about 3.04 V on the way up.
 
-After end of charge the charge path is open and the cell sees only the draw of the detector and kc_uvlo (1.7 to 2.1 uA). EOC stays
-high until the charge current that the OTA would give exceeds I_T/2, which is about 50 mV below float, and a
-top-up then starts at about half current.
+After end of charge the charge path is open and the cell sees only the draw of the detector and kc_uvlo (1.7 to
+2.1 uA). EOC stays high until the charge current that the OTA would give exceeds I_T/2, which is about 50 mV below
+float, and a top-up then starts at about half current.
 
 ## Pins
 
@@ -106,11 +107,11 @@ peak.
 
 **Power-up.** EN rises when PD is low and VIN has passed both UVLO trips: the floor (3.62 V rising, 3.56 V
 falling, against VBG in kc_bias) and the cell plus V_OK (0.235 V rising, 0.152 V falling at tt, in kc_uvlo). EN
-rises about 18 us after PD falls, once kc_uvlo's own bias is up. TRK starts high and EOC starts high. V_REF slews up from 0 V, and no current flows while
-it is below the cell. The detector decides TRK before V_REF passes the cell, the OTA output rises through I_T/10,
-EOC falls and the pass device ramps. With the cell at 3.7 V the current has settled about 53 us after PD falls (tt).
-In trickle the OTA's output node charges on the 10 nA trickle tail, so the current takes 150 to 260 us (wake-up
-time in the table).
+rises about 18 us after PD falls, once kc_uvlo's own bias is up. TRK starts high and EOC starts high. V_REF slews
+up from 0 V, and no current flows while it is below the cell. The detector decides TRK before V_REF passes the
+cell, the OTA output rises through I_T/10, EOC falls and the pass device ramps. With the cell at 3.7 V the current
+has settled about 53 us after PD falls (tt). In trickle the OTA's output node charges on the 10 nA trickle tail,
+so the current takes 150 to 260 us (wake-up time in the table).
 
 **PD.** PD high pulls the pass gate to the well, turns every VIN path off and brings V_REF to 0 V. EOC goes high
 and TRK goes high. PD low is an ordinary power-up. A 5 us PD pulse at 4.18 V restarts the charge at 0.57 to
@@ -119,11 +120,10 @@ and TRK goes high. PD low is an ordinary power-up. A 5 us PD pulse at 4.18 V res
 **CHEN.** CHEN low opens the charge path as end of charge does, but leaves the reference, the OTA and the
 detector running, so EOC and TRK still report the cell. CHEN high closes the path again with no wake-up.
 
-**VIN dropout.** Below the floor or below BAT + V_OK the UVLO takes EN low and the charger powers down as with
-PD. When VIN falls
-below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell, so no current flows back
-(2.59 uA at most as a 100 us mean while VIN collapses, which is the detector's and the well selector's draw with the charge of EN's rise). With VIN at 0 V the
-cell sees 0.34 nA at most.
+**VIN dropout.** Below the floor or below BAT + V_OK the UVLO takes EN low and the charger powers down as with PD.
+When VIN falls below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell, so no current
+flows back (2.59 uA at most as a 100 us mean while VIN collapses, which is the detector's and the well selector's
+draw with the charge of EN's rise). With VIN at 0 V the cell sees 0.34 nA at most.
 
 **End of charge and re-arm.** EOC rises where the OTA output falls to I_T/10, which is where V_BAT = V_REF, and
 the charge path opens. The first fall of EOC after power-up arms the comparator, and from then on EOC falls
@@ -133,29 +133,30 @@ starts at about half current and ends at the next end of charge. After a power-u
 
 ## Application notes
 
-**Cell.** The float point is sensed at BAT, so the cell's series resistance and the wiring to it lower the
-cell's own voltage at end of charge by R_S times the end-of-charge current: 0.4 mV at the 2 ohm of the
-testbenches, 1 mV at 5 ohm. A larger R_S lengthens the constant-voltage phase, because the cell reaches float
-later in the taper. The charge loop was checked for stability from 0.5 to 5 ohm with 4.7 uF and 75 F cell
-models. The detector and kc_uvlo draw 1.7 to 2.1 uA from the cell whenever EN is high, including after end of charge.
-A 25 mAh LiCoO2 cell charges in about 15.6 h from empty (model, 1.3 h of it in trickle), because 2 mA is
-0.08 C; the example cell, whose curve sits lower, takes 18.0 h from 2.5 V and spends over 4 h in trickle.
+**Cell.** The float point is sensed at BAT, so the cell's series resistance and the wiring to it lower the cell's
+own voltage at end of charge by R_S times the end-of-charge current: 0.4 mV at the 2 ohm of the testbenches, 1 mV
+at 5 ohm. A larger R_S lengthens the constant-voltage phase, because the cell reaches float later in the taper.
+The charge loop was checked for stability from 0.5 to 5 ohm with 4.7 uF and 75 F cell models. The detector and
+kc_uvlo draw 1.7 to 2.1 uA from the cell whenever EN is high, including after end of charge. A 25 mAh LiCoO2 cell
+charges in about 15.6 h from empty (model, 1.3 h of it in trickle), because 2 mA is 0.08 C; the example cell,
+whose curve sits lower, takes 18.0 h from 2.5 V and spends over 4 h in trickle.
 
 **VIN rail.** At a fixed VIN the range is 4.5 to 5.5 V. Efficiency falls as VIN rises, since the pass device
 drops VIN - V_BAT at the full charge current, so a linear charger at 5.0 V cannot exceed the cell's mean voltage
 over 5.0 V: 74.9 % for the LiCoO2 cell at tt (model), and 87.9 % with VIN on V_T.
 
-**Tracking.** A link regulator that sets VIN to 2 VSET holds VIN at V_T = max(BAT + V_HR, V_FLOOR), with
-V_HR = 0.45 V at tt (0.48 V at ss, 0 C and 0.41 V at ff, 70 C in kc_track's block runs, since it is a current
-times a res_high_po resistance) and V_FLOOR = 3.8 V. The regulator must treat a VSET below 1.25 V as no target
-and then pass the link, because VSET is at 0 V until EN rises. The pass device then runs at about 0.4 V of VSD
-(0.39 to 0.47 V of VIN - BAT at end of charge on the bench), where it gives 2 to 2.5 % less current than at
-1 V, so the tracked constant current reads 1 to 2.5 % below the fixed-VIN one. kc_track draws 3.4 to 4.2 uA with a 1 Mohm load, 0.3 uA of it from
-the cell while EN is high.
+**Tracking.** A link regulator that sets VIN to 2 VSET holds VIN at V_T = max(BAT + V_HR, V_FLOOR), with V_HR =
+0.45 V at tt (0.48 V at ss, 0 C and 0.41 V at ff, 70 C in kc_track's block runs, since it is a current times a
+res_high_po resistance) and V_FLOOR = 3.8 V. The regulator must treat a VSET below 1.25 V as no target and then
+pass the link, because VSET is at 0 V until EN rises. The pass device then runs at about 0.4 V of VSD (0.39 to
+0.47 V of VIN - BAT at end of charge on the bench), where it gives 2 to 2.5 % less current than at 1 V, so the
+tracked constant current reads 1 to 2.5 % below the fixed-VIN one. kc_track draws 3.4 to 4.2 uA with a 1 Mohm
+load, 0.3 uA of it from the cell while EN is high.
 
-**No cell.** With BAT open the charger drives only the pin's capacitance. It charges to the end-of-charge point
-at once, the 1.7 to 2.1 uA of the detector and kc_uvlo then discharges it by the re-arm step, and the cycle repeats, so EOC
-toggles. This case was not simulated. A system that needs to detect a missing cell can watch for that toggling.
+**No cell.** With BAT open the charger drives only the pin's capacitance. It charges to the end-of-charge point at
+once, the 1.7 to 2.1 uA of the detector and kc_uvlo then discharges it by the re-arm step, and the cycle repeats,
+so EOC toggles. This case was not simulated. A system that needs to detect a missing cell can watch for that
+toggling.
 
 **Inputs.** VBG and IBIAS must be at 0 V and 0 A when VIN is 0, as the die's reference gives them. PD and CHEN
 are CMOS inputs referred to VIN. I_T follows IBIAS, so every charge current scales with it, while the float

@@ -228,30 +228,30 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   bench sets numdgt to 15 before it writes the record. Its printed figures are unchanged (tt, nominal devices).
 
 
-- **Sign-off cost above 100 core-minutes.** The whole sign-off took 269 core-minutes at review, and every run
-  pays a fixed cost before its own stimulus: about 7 s of subcircuit and parameter expansion for some 600 kit
-  devices, and 15 to 25 s for the wake-up from PD falling, whose events (the bias kick, V_REF's slew, the
-  detector's decision, EOC's first fall) each take a few hundred 2 ns steps at trtol 1 and reltol 1e-5. The
-  float bench runs 93 times and the current bench 90. Attempt 1: the benches were shortened (ramps that span only their
-  trips, a collapse profile slow only near the cell, wider maximum steps), which cut the float run from 58 s to
-  43 s and the detector run from 35 s to about 27 s of CPU on a lightly loaded machine (tt, nominal devices), with
-  every figure within its printed resolution (float 4.20266 to 4.20264 V, shift 0.987 to 0.975 mV, end of
-  charge 0.17787 to 0.17812 mA, re-arm 49.42 to 49.37 mV). The wake-up bench did not get cheaper, since its seven
-  wake-ups are all events. Attempt 2: solver settings. KLU, device bypass and the trapezoidal method gained
-  nothing; reltol 1e-4 with trtol 2 gave 22 s, but trtol 7 brought back a fourth EOC edge on the float bench at
-  tt, and reltol 1e-4 had flipped the ARM latch before, so the tolerances stay. Changing the tolerances after the
-  wake-up with stop and resume is not possible, because ngspice keeps the tolerances a transient started with.
-  Attempt 3: signoff runs on four cores, because with all eight busy the same run takes about a third more CPU
-  time (43 s against 57 s). The tracked cases that the float and current benches now carry add about a third to
-  each of their runs, so the whole run stays well above 100 core-minutes (README cost table).
+- **Sign-off cost above 100 core-minutes.** The whole sign-off took 269 core-minutes at review, and every run pays
+  a fixed cost before its own stimulus: about 7 s of subcircuit and parameter expansion for some 600 kit devices,
+  and 15 to 25 s for the wake-up from PD falling, whose events (the bias kick, V_REF's slew, the detector's
+  decision, EOC's first fall) each take a few hundred 2 ns steps at trtol 1 and reltol 1e-5. The float bench runs
+  93 times and the current bench 90. Attempt 1: the benches were shortened (ramps that span only their trips, a
+  collapse profile slow only near the cell, wider maximum steps), which cut the float run from 58 s to 43 s and
+  the detector run from 35 s to about 27 s of CPU on a lightly loaded machine (tt, nominal devices), with every
+  figure moved by less than one time step's worth of its ramp (float 4.20266 to 4.20264 V, shift 0.987 to
+  0.975 mV, end of charge 0.17787 to 0.17812 mA, re-arm 49.42 to 49.37 mV). The wake-up bench did not get cheaper,
+  since its seven wake-ups are all events. Attempt 2: solver settings. KLU, device bypass and the trapezoidal
+  method gained nothing; reltol 1e-4 with trtol 2 gave 22 s, but trtol 7 brought back a fourth EOC edge on the
+  float bench at tt, and reltol 1e-4 had flipped the ARM latch before, so the tolerances stay. Changing the
+  tolerances after the wake-up with stop and resume is not possible, because ngspice keeps the tolerances a
+  transient started with. Attempt 3: signoff runs on four cores, because with all eight busy the same run takes
+  about a third more CPU time (43 s against 57 s). The tracked cases that the float and current benches now carry
+  add about a third to each of their runs, so the whole run stays well above 100 core-minutes (README cost table).
   Analysis, from a float run of tt sample 1 of the CI run of 0e06bdc repeated with the transient stopped at
   0.3 ms: the wake-up and its settling take 4176 of the run's 8476 time points and 31 of its 37 s of CPU to that
   point, about half of the whole run. Three events make most of them: PD's fall (634 points in 5 us), EN's rise
   (1750 points in 5 us) and EOC's first fall (about 900 points). Every run of the float, current and detector
   benches pays a wake-up, and they run 93, 90 and 30 times, so at the float bench's 31 s each the wake-ups alone
-  come to about 110 core-minutes, and each run also spends about 5 s reading the netlist and models before its transient. With the
-  sample counts and corners kept, 100 core-minutes needs every run at about a third of its present cost, which
-  the benches cannot give while each run must wake the charger from PD.
+  come to about 110 core-minutes, and each run also spends about 5 s reading the netlist and models before its
+  transient. With the sample counts and corners kept, 100 core-minutes needs every run at about a third of its
+  present cost, which the benches cannot give while each run must wake the charger from PD.
 
 ## Behavioural model
 
@@ -278,16 +278,15 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   and V_REF follows it with 10 us, as the bias mirrors and the buffer do in the circuit. The charge then runs at
   0, 27 and 70 C with eight sets of parameters (I_T, gain, kappa, the trips and the quiescent current moved), at
   a largest step of 2 s and under 2 s of CPU.
-- **Efficiency 69.8 % against the stretch 72 %.** The model's charge of the 25 mAh cell at tt (block runs of
-  the extracted core and the schematics, VIN 5.0 V) puts 89.16 mWh into the cell and draws 127.74 mWh from VIN.
-  A linear charger passes the cell current from VIN, so its efficiency cannot exceed the cell's mean terminal
+- **Efficiency 69.8 % against the stretch 72 %.** The model's charge of the 25 mAh cell at tt (block runs of the
+  extracted core and the schematics, VIN 5.0 V) puts 89.16 mWh into the cell and draws 127.74 mWh from VIN. A
+  linear charger passes the cell current from VIN, so its efficiency cannot exceed the cell's mean terminal
   voltage over 5.0 V, and this cell's open-circuit table averages about 3.56 V over a charge. Three attempts on
-  the model, each from the same tt parameters, show the bound.
-  Attempt 1, no quiescent or detector current (iq_a = idet_a = 0): 71.28 %.
-  Attempt 2, no trickle phase (ktrk = 1, so the cell takes 2 mA from 2.5 V): 70.13 %, charge time 14.0 h against 18.0 h.
-  Attempt 3, both, and twice the gain (4 mA, so the quiescent energy halves again): 71.35 %.
-  No change inside the macro reaches 72 % at VIN 5.0 V with this cell. The adaptive VIN of the later work, which
-  tracks the cell voltage, is the way to raise it.
+  the model, each from the same tt parameters, show the bound. Attempt 1, no quiescent or detector current (iq_a =
+  idet_a = 0): 71.28 %. Attempt 2, no trickle phase (ktrk = 1, so the cell takes 2 mA from 2.5 V): 70.13 %, charge
+  time 14.0 h against 18.0 h. Attempt 3, both, and twice the gain (4 mA, so the quiescent energy halves again):
+  71.35 %. No change inside the macro reaches 72 % at VIN 5.0 V with this cell. The adaptive VIN of the later
+  work, which tracks the cell voltage, is the way to raise it.
 - **Cell discharged through the model's pass device after end of charge.** EOC and TRK are continuous states
   that settle on 0 or 1 through a tanh. At the long steps of a whole charge (up to 2 s), ngspice leaves them
   slightly past either end, with V(eoc) about 1e-5 above 1. The charge current is scaled by 1 - V(eoc), so after
