@@ -13,7 +13,8 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 
 A tracking mode lets the link's regulator hold VIN just above the cell instead of at a fixed 5 V. The macro
 puts its target on the VSET pin, half of V_T = max(BAT + V_HR, V_FLOOR), and keeps charging with VIN anywhere
-from V_T up to 5.5 V, so a linear charge wastes about a tenth of its power instead of a third.
+from V_T up to 5.5 V, so a whole charge of a LiCoO2 cell wastes about an eighth of its input energy instead of
+a quarter (model: 87.9 % against 74.9 % at a fixed 5.0 V, tt).
 
 The datasheet for a designer integrating the macro is [doc/datasheet.md](doc/datasheet.md).
 
