@@ -41,8 +41,9 @@ charge: netlists layout model
 pytest:
 	python3 -m pytest -q tests
 
-# four jobs at a time: with all eight cores busy every simulation takes about a third more CPU time
-SIGNOFF_JOBS ?= 4
+# two jobs at a time, as on the 2-core machine that CI must land on: with more, every simulation takes more
+# CPU time (a third more with all eight cores busy)
+SIGNOFF_JOBS ?= 2
 test: netlists layout model pytest
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Float voltage of the behavioural model, with its parameters from this corner's block runs, against the transistors."""
+import re
+
 import blocks
 import simrun
 
@@ -32,8 +34,12 @@ def main():
 
         circuit, control = simrun.bench_parts("float.sp")
         names = ("vfloat_v", "ieoc_ma", "rearm_mv", "eoc_edges")
+        # the model runs at the sign-off's own tolerance: it costs little, and at the transistor bench's
+        # reltol 1e-4 its float reads 0.24 mV lower (tt)
+        model_circuit = [re.sub(r"\s+reltol=\S+", "", line) if line.startswith(".options") else line
+                         for line in simrun.as_model(circuit)]
         model = simrun.run(float_deck(simrun.model_top(env, "kinchg model float", parameters),
-                                      simrun.as_model(circuit), control, "model_float.dat"), "model_float")
+                                      model_circuit, control, "model_float.dat"), "model_float")
         model = simrun.figures(model, names)
         transistors = simrun.run(float_deck(simrun.transistor_top(env, "kinchg float"), circuit, control,
                                             "transistor_float.dat"), "transistor_float")
@@ -48,7 +54,7 @@ def main():
     print(f"ieoc_transistor_ma = {transistors['ieoc_ma']:.4f}")
     print(f"rearm_model_mv = {model['rearm_mv']:.2f}")
     print(f"rearm_transistor_mv = {transistors['rearm_mv']:.2f}")
-    # the float stimulus wakes the charger 30 mV below float: the model must charge there, as the circuit does
+    # the model must charge on the float stimulus and count its three edges, as the circuit does
     print(f"eoc_edges_model = {model['eoc_edges']:.0f}")
     print(f"dvfloat_mv = {difference:.3f}")
 

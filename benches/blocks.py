@@ -546,8 +546,8 @@ def quiescent(header, netlist, vdd, idet_a):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise BlockError("the quiescent bench has no single drive include ahead of its control block")
     start, end = starts[0] + 1, ends[0]
-    circuit = [f".include {ROOT / 'benches/drive.inc'}"] + [line for line in source[start:end]
-                                                              if not line.startswith(".options")]
+    # the bench's own .options (its tolerance) come along; simulate adds method=gear again, which is harmless
+    circuit = [f".include {ROOT / 'benches/drive.inc'}"] + source[start:end]
     levels = ["spice/kc_refbuf.spice", "spice/kc_charger.spice", "spice/kinchg.spice"]
     wave = simulate("quiescent", "kinchg in constant current at 3.7 V", header, netlist, vdd, levels, circuit,
                     ["i(vvin)", "i(vsns)"], "tran 0.2u 400u 0 1u")

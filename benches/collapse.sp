@@ -30,7 +30,9 @@ vsns cell ocv 0
 rs bat cell 2
 xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg
 
-.options method=gear
+* reltol 1e-4 against the sign-off's 1e-5: its figures read the same to within their resolution at tt, ss and ff
+* (doc/failures.md, sign-off cost), at about half the CPU time
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vsns) v(vin) xdut.xcharger.en

@@ -6,18 +6,27 @@ kinchg trickle and constant current at four cell voltages
 .param tengage=1200u
 .include regulator.inc
 
-* wake at 2.8 V, then step the cell through 3.1, 3.55 and 4.0 V; the trickle wake-up takes up to about
-* 300 us at ss, so the trickle current is read from 560 to 600 us; from 1200 us the bench regulator tracks
-* the cell, which steps back down through 3.55, 3.1 and 2.8 V, each step long enough for the regulator's lag
-vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+* The charger starts awake, from its operating point with PD low and the cell at 2.8 V, where trickle is the only
+* state (a wake-up from PD is the wake-up bench's). The cell steps through 3.1, 3.55 and 4.0 V, and the trickle
+* current is read from 560 to 600 us; from 1200 us the bench regulator tracks the cell, which steps back down
+* through 3.55, 3.1 and 2.8 V, each step long enough for the regulator's lag
+vpd0 pd0 0 0
 rpd pd0 pd 1k
 vocv ocv 0 pwl(0 2.8 600u 2.8 610u 3.1 800u 3.1 810u 3.55 1000u 3.55 1010u 4.0 1800u 4.0 1810u 3.55
 + 2300u 3.55 2310u 3.1 2700u 3.1 2710u 2.8 3100u 2.8)
 vsns cell ocv 0
 rs bat cell 2
 xdut vinp 0 bat vbg ibias pd chen eoc trk vset kinchg
+* The operating point holds the enable, the ARM latch and both outputs at the states they take awake, so that
+* Newton lands on the awake state at once (without them it fell back to a transient operating point in 24 of 31
+* float runs at tt); they are released at the start of the transient
+.ic v(eoc)=0 v(trk)=2.8
+.ic v(xdut.xcharger.en)={vdd} v(xdut.xcharger.enb)=0 v(xdut.xcharger.chg)={vdd}
+.ic v(xdut.xcharger.xcore.arm)={vdd} v(xdut.xcharger.xcore.armb)=0
 
-.options method=gear
+* reltol 1e-4 against the sign-off's 1e-5: with no wake-up in the run, every figure reads as at 1e-5 to within
+* its resolution (doc/failures.md, sign-off cost), at a fraction of the CPU time
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vsns) v(vinp) xdut.xcharger.well v(eoc)

@@ -6,18 +6,28 @@ kinchg float voltage, end of charge and re-arm on a slow cell ramp
 .param tengage=5.3m
 .include regulator.inc
 
-* wake at 4.17 V, up to 4.23 V at s = 80 mV/ms, down past the re-arm to 4.12 V, up at s/2 from 4.16 V,
-* then down to 4.18 V; the ramps span only the trips, so each reading still starts 30 mV or more away.
+* The charger starts awake, from its operating point with PD low, with the cell at 4.10 V: below the re-arm, so
+* EOC low is the only state the operating point can take (a wake-up from PD is the wake-up bench's). The cell
+* reaches 4.17 V at 0.3 ms, goes up to 4.23 V at s = 80 mV/ms, down past the re-arm to 4.12 V, up at s/2 from
+* 4.16 V, then down to 4.18 V; the ramps span only the trips, so each reading still starts 30 mV or more away.
 * From 5.3 ms the bench regulator tracks the cell: down past the re-arm, and up at s/2 from 4.17 V
-vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+vpd0 pd0 0 0
 rpd pd0 pd 1k
-vocv ocv 0 pwl(0 4.17 0.3m 4.17 1.05m 4.23 2.425m 4.12 2.925m 4.16 4.675m 4.23 5.3m 4.18 5.5m 4.12
+vocv ocv 0 pwl(0 4.10 0.3m 4.17 1.05m 4.23 2.425m 4.12 2.925m 4.16 4.675m 4.23 5.3m 4.18 5.5m 4.12
 + 5.65m 4.17 6.9m 4.22)
 vsns cell ocv 0
 rs bat cell 2
 xdut vinp 0 bat vbg ibias pd chen eoc trk vset kinchg
+* The operating point holds the enable, the ARM latch and both outputs at the states they take awake, so that
+* Newton lands on the awake state at once (without them it fell back to a transient operating point in 24 of 31
+* float runs at tt); they are released at the start of the transient
+.ic v(eoc)=0 v(trk)=0
+.ic v(xdut.xcharger.en)={vdd} v(xdut.xcharger.enb)=0 v(xdut.xcharger.chg)={vdd}
+.ic v(xdut.xcharger.xcore.arm)={vdd} v(xdut.xcharger.xcore.armb)=0
 
-.options method=gear
+* reltol 1e-4 against the sign-off's 1e-5: with no wake-up in the run, every figure reads as at 1e-5 to within
+* its ramp's resolution (doc/failures.md, sign-off cost), at about a third of the CPU time
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vsns) v(bat) v(eoc) v(vinp)

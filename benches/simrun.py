@@ -39,15 +39,23 @@ def run(deck, name):
     text = Path(name + ".log").read_text()
     if code != 0:
         raise SimulationError(f"ngspice exited {code} on {name}.sp")
+    check_log(text, name)
+    return text
+
+
+def check_log(text, name):
+    """Raises on an error, a failed measurement, a transient operating point or a lost time step in a log."""
     if re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
         raise SimulationError(f"{name}.sp reports an error")
-    if re.search(r"meas\w*\s.*fail|failed", text, re.IGNORECASE):
+    # ngspice's notes that one way to the operating point failed before the next succeeded are not failures;
+    # a fall-back to a transient operating point is refused below
+    steps = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed\s*$", re.MULTILINE | re.IGNORECASE)
+    if re.search(r"meas\w*\s.*fail|failed", steps.sub("", text), re.IGNORECASE):
         raise SimulationError(f"a measurement failed in {name}.sp")
     if "transient operating point" in text.lower() or "Transient op" in text:
         raise SimulationError(f"the operating point of {name}.sp fell back to a transient one")
     if re.search(r"timestep too small|singular matrix", text, re.IGNORECASE):
         raise SimulationError(f"{name}.sp lost its time step or has a floating node")
-    return text
 
 
 def figures(text, names):
@@ -126,9 +134,13 @@ def model_top(env, title, parameters, supply=True):
 
 
 def as_model(circuit):
-    """The circuit with its kinchg instance replaced by the model, which has the macro's pins in its order."""
+    """The circuit with its kinchg instance replaced by the model, which has the macro's pins in its order, and
+    without initial conditions on the instance's inner nets."""
     swapped = []
     for line in circuit:
+        # initial conditions on the macro's inner nets belong to the transistors; the model has none of them
+        if line.lower().startswith(".ic ") and "xdut." in line.lower():
+            continue
         if line.lower().startswith("xdut ") and line.split()[-1] == "kinchg":
             words = line.split()
             nodes = words[1:-1]

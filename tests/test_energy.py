@@ -157,6 +157,26 @@ def test_model_swap_needs_the_instance():
         simrun.as_model(["rs bat cell 2"])
 
 
+def test_model_swap_drops_initial_conditions_on_inner_nets():
+    circuit = [".ic v(eoc)=0 v(trk)=0", ".ic v(xdut.xcharger.en)={vdd} v(xdut.xcharger.enb)=0",
+               "xdut vin 0 bat vbg ibias pd chen eoc trk vset kinchg"]
+    assert simrun.as_model(circuit) == [".ic v(eoc)=0 v(trk)=0",
+                                        "ndut vin 0 bat vbg ibias pd chen eoc trk vset kcm"]
+
+
+def test_log_check_passes_an_operating_point_found_after_gmin_stepping():
+    simrun.check_log("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nx = 1\n", "deck")
+
+
+@pytest.mark.parametrize("text", ["Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                                  "Warning: source stepping failed\nNote: Transient op started\n",
+                                  "meas tran x when v(a)=1 failed\n", "Error: no such vector\n",
+                                  "doAnalyses: TRAN:  Timestep too small\n"])
+def test_log_check_refuses(text):
+    with pytest.raises(simrun.SimulationError):
+        simrun.check_log(text, "deck")
+
+
 @pytest.mark.parametrize("line", ["xdut vin 0 bat vbg ibias pd chen eoc trk kinchg",
                                   "xdut vin 0 bat vbg ibias pd chen eoc trk vset vset kinchg"])
 def test_model_swap_needs_every_pin(line):
