@@ -244,3 +244,13 @@ def test_float_difference_in_either_order(model, transistors):
 def test_float_difference_refuses_readings_not_in_volts(model, transistors):
     with pytest.raises(simrun.SimulationError):
         agree.difference_mv(model, transistors)
+
+
+def test_model_wakes_on_the_float_stimulus_30_mv_below_float():
+    circuit, _ = simrun.bench_parts("float.sp")
+    woken = agree.wake_near_float(simrun.as_model(circuit))
+    assert "vpd0 pd0 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)" in woken
+    assert any(line.startswith("vocv ocv 0 pwl(0 4.17 0.3m 4.17 1.05m 4.23 ") for line in woken)
+    assert not any(line.startswith(".ic ") for line in woken)
+    with pytest.raises(simrun.SimulationError):
+        agree.wake_near_float(["rs bat cell 2"])

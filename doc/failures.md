@@ -252,6 +252,28 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   come to about 110 core-minutes, and each run also spends about 5 s reading the netlist and models before its
   transient. With the sample counts and corners kept, 100 core-minutes needs every run at about a third of its
   present cost, which the benches cannot give while each run must wake the charger from PD.
+  Attempt 4, which holds: the benches whose figures do not need a wake-up (float, current, detector, quiescent)
+  start awake from an operating point with PD low, and those four and the collapse bench run at reltol 1e-4
+  (entries below); the efficiency bench charges both cells at 5.0 V and on V_T from one set of block runs, where
+  the tracked charges had a bench and block runs of their own; and signoff runs two jobs at a time, as the 2-core
+  machine would. Measured alone at tt on nominal devices, a float run took 40 s before and about 15 s after, a
+  current run 40 s and 11 s, a detector run 36 s and 5 s. The CI run of COMMIT_PLACEHOLDER took CORE_PLACEHOLDER
+  core-minutes (README cost table).
+- **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
+  gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
+  it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
+  EN, ENB, CHG, the bias lines, EOC and TRK changed nothing (as for the loop bench above). Fix: .ic on EOC, TRK,
+  EN, ENB, CHG and the ARM latch (ARM, ARMB) at the states they hold awake, which ngspice holds while it finds the
+  operating point and releases at the start of the transient: the operating point then converges directly in
+  about 1100 iterations (2.5 s), and none of the 31 float, 31 current or 11 detector runs at tt fell back. Each
+  bench starts where its states are the only ones: the float bench at 4.10 V (below the re-arm), the current
+  bench at 2.8 V (trickle), the detector bench at 3.1 V and the quiescent bench at 3.7 V.
+- **The restart at 4.18 V depends on the solver's tolerance.** At reltol 1e-4 the wake-up bench's restart cases
+  at 4.18 V (wake-up, and the 5 us PD pulse) ended with EOC high and the cell at -2.4 uA at tt, and the track
+  bench's wake-up at 4.18 V did the same at ff (track_step -100 %), where reltol 1e-5 charges at 0.587 mA in
+  every case. The same decision near float had flipped with the solver before (the ARM latch entries above).
+  Not mended: the wake-up and track benches stay at the sign-off's reltol 1e-5, where the restart rows hold at
+  every corner. The circuit's margin at that decision is not measured by any row.
 
 ## Behavioural model
 
