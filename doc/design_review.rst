@@ -251,7 +251,8 @@ and the change only (C1 to C3, numbered on their own for this change).
      - The efficiency row was judged on an example cell whose curve averages 3.56 V.
      - serious
      - A LiCoO2/graphite cell (kinchg_lco) from a cited source; the example cell printed beside it.
-     - locked row efficiency and own row track_efficiency, each printing eta_example_pct
+     - locked row efficiency and own row track_efficiency, both from the efficiency bench, which prints
+       eta_example_pct and track_eta_example_pct
    * - R25
      - `make` failed on a clean clone because the charge target did not build the model.
      - serious

@@ -232,9 +232,9 @@ The agree bench (`benches/agree.py`) makes these block runs at its corner, then 
 stimulus on the model and on the transistors and prints the difference of the two float voltages,
 agree.dvfloat_mv. The efficiency bench (`benches/efficiency.py`) makes the same block runs and charges both
 cells on the model from empty to end of charge at VIN 5.0 V, and `benches/energy.py` finds the phases and
-integrates the energy into the cell and from VIN in each. The track_efficiency bench does the same with VIN on
-the bench regulator, so VIN follows V_T through the whole charge. A whole charge takes about 2 s of CPU; the
-block runs take about a minute. Every bench prints every parameter it used, and no bench falls back to design
+integrates the energy into the cell and from VIN in each. It then charges both cells again with VIN on the
+bench regulator, so VIN follows V_T through the whole charge (figures named track_..., row track_efficiency),
+from the same block runs. A whole charge takes about 2 s of CPU; the block runs take about a minute. Every bench prints every parameter it used, and no bench falls back to design
 values: a block run that cannot run fails the bench. The model's figures in the results table say that they are
 the model's.
 
@@ -320,7 +320,7 @@ stands in `signoff/pending`, so kc_core is not signed off.
 | `make model` | compiles model/kinchg.va with OpenVAF into build/model/kinchg.osdi |
 | `make plots` | remakes the datasheet's plots in doc/ from their own tt runs under build/plots (about 25 minutes) |
 | `make crossings` | the crossing corners, outside CI (doc/crossings.md) |
-| `make test` | pytest of the project's measurement code (tests/), then `signoff run` on each configuration in `signoff/`, whole, four jobs at a time (`SIGNOFF_JOBS`) |
+| `make test` | pytest of the project's measurement code (tests/), then `signoff run` on each configuration in `signoff/`, whole, two jobs at a time (`SIGNOFF_JOBS`) |
 | `signoff sim signoff/kinchg.toml BENCH --corner tt` | one bench at one corner while designing |
 | `.ci/run` | installs what the build uses, runs `make test` with an empty HOME under `time`, prints each bench's core-seconds (`benches/cost.py`) and `signoff/pending` |
 
@@ -372,6 +372,14 @@ and the plain operating point landed with the charger off at ss. The decks drive
 pins as the chip sees them: the cell is a source behind 2 ohm, VBG comes through 10 kohm with 1 pF, IBIAS is
 100 nA in parallel with 1 Gohm and 1 pF, PD and CHEN come through 1 kohm with 10 ns edges. The charge bench
 takes a 1 uF cell from 2.8 V through all four phases and `benches/phases.py` counts the phases that hold.
+
+The wake-up, charge, collapse, track and loop benches wake the charger from PD, since a wake-up is what they
+judge. The float, current, detector and quiescent benches start awake instead, from an operating point with PD
+low and the cell where the charger has one state (4.10, 2.8, 3.1 and 3.7 V): `.ic` holds EOC, TRK, EN, ENB, CHG
+and the ARM latch at their awake states while ngspice finds that point and releases them when the transient
+starts, because without them the operating point fell back to a transient one in most runs. Those four benches
+and the collapse bench run at reltol 1e-4, the others at the configuration's 1e-5; the wake-up and track benches
+must stay at 1e-5, because their restart at 4.18 V ends with EOC high at 1e-4 (doc/failures.md).
 
 ![charge bench at tt](doc/charge.png)
 

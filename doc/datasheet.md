@@ -90,7 +90,7 @@ following 2 V(VSET) with a 200 us lag).
 | quiescent current, tracked | constant current at 3.7 V, VIN on V_T | | 32.2 | | uA | transistors, track bench (tt only) |
 | model and transistors, float | difference, nominal devices | 1.21 | 1.31 | 1.98 | mV | agree bench, model against transistors |
 | efficiency, whole charge | 25 mAh LiCoO2 cell from empty, VIN 5.0 V | 74.82 | 74.90 | 74.96 | % | model, efficiency bench (example cell 69.54 to 69.67 %) |
-| efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.25 | 87.85 | 88.37 | % | model, track_efficiency bench (example cell 85.63 to 86.39 %) |
+| efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.25 | 87.85 | 88.37 | % | model, efficiency bench, track_eta_pct (example cell 85.63 to 86.39 %) |
 | charge time, whole charge | 25 mAh LiCoO2 cell from empty to end of charge, VIN 5.0 V | 15.46 | 15.58 | 15.86 | h | model, efficiency bench |
 | core area | kc_core as drawn, 82.98 x 231.87 um | | 19 241 | | um^2 | layout |
 
