@@ -233,8 +233,9 @@ and the change only (C1 to C3, numbered on their own for this change).
    * - R21
      - The sign-off took 269 core-minutes, the float bench 93 runs of about a minute.
      - serious
-     - Benches shortened, fault runs aimed at short benches, signoff run on four cores. Not met: see the cost
-       table in the README and signoff/pending.
+     - Benches shortened; the float, current, detector and quiescent benches start awake from an operating
+       point held at the awake states; those and the collapse bench at reltol 1e-4; one efficiency run per
+       corner; two signoff jobs. Met: 84.7 core-minutes in the CI run of 28d1615.
      - `time make test` in the README's cost table
    * - R22
      - kc_track's 3 uA budget is below its own 1 Mohm load.

@@ -6,7 +6,7 @@ floats it at 4.200 V within 25 mV, untrimmed. There is no mode controller: the o
 is a tanh of the cell's distance from the reference, so it saturates at full current far below float and falls
 smoothly near it. A current comparator on the OTA's own output, not a sense resistor, ends the charge.
 
-    I_CH = 20 000 * I_T * tanh(x),   x = ( kappa*(V_REF - V_BAT)/U_T + ln(11/9) ) / 2
+    I_CH = 20 800 * I_T * tanh(x),   x = ( kappa*(V_REF - V_BAT)/U_T + ln(11/9) ) / 2
 
 The input pair is 11 + 9 unit devices, so the output crosses I_T/10 (the end-of-charge threshold) exactly at
 V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a buffered 5:2 divider.
@@ -14,7 +14,7 @@ V_BAT = V_REF for any slope factor and temperature. V_REF is 3.5 * VBG from a bu
 A tracking mode lets the link's regulator hold VIN just above the cell instead of at a fixed 5 V. The macro
 puts its target on the VSET pin, half of V_T = max(BAT + V_HR, V_FLOOR), and keeps charging with VIN anywhere
 from V_T up to 5.5 V, so a whole charge of a LiCoO2 cell wastes about an eighth of its input energy instead of
-a quarter (model: 87.9 % against 74.9 % at a fixed 5.0 V, tt).
+a quarter (model: 87.9 % against 75.0 % at a fixed 5.0 V, tt, CI run of 28d1615).
 
 The datasheet for a designer integrating the macro is [doc/datasheet.md](doc/datasheet.md).
 
@@ -48,7 +48,7 @@ listed under "Building and testing".
 | kc_opamp | two-stage Miller op-amp, NMOS pair at 1.2 V, output to VIN - 0.2 V, off with its output at VSS in power-down | xschem/kc_opamp.sch |
 | kc_rdiv | 5:2 divider of 7 res_high_po units (W = 2 um, 127 kohm each) with dummies | xschem/kc_rdiv.sch |
 | kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge current comparator (I_T/10 to fire, I_T/2 to release once ARM is set) read by an NMOS threshold stage and a Schmitt stage, ARM latch (set by the first fall of EOC after EN, cleared by EN) | xschem/kc_core.sch, drawn by layout/kc_core.tcl |
-| kc_chain | x100 mirror, cut-off, pass mirror x200 at L = 5 um, well selector | xschem/kc_chain.sch |
+| kc_chain | x100 mirror, cut-off, pass mirror x208 at L = 5 um, well selector | xschem/kc_chain.sch |
 | kc_det | 3 V detector from BAT through a header on EN, 3:2 divider of 600 kohm units against VBG, TRK high when off | xschem/kc_det.sch |
 | kc_track | VSET: a 13:6 cell divider with 50 nA injected at its tap (V_HR = I x R), an amplifier whose + side is the tap and VBG in parallel (the larger wins) and whose feedback divider is 7:12, so V_FLOOR = 2 VBG 19/12 = 3.8 V; off with VSET at VSS while EN is low | xschem/kc_track.sch |
 | kc_uvlo | VIN against BAT + V_OK: a PMOS diode from BAT against a matched PMOS fed from VIN through R_OK (V_OK = 100 nA x R_OK, 0.235 V rising, 0.152 V falling), read by a threshold stage and a start-up delay, pulling UTAP to VSS while VIN is not above BAT + V_OK | xschem/kc_uvlo.sch |
@@ -76,7 +76,7 @@ order, so new devices anywhere earlier would have drawn every sampled row afresh
 
 The link's regulator sets VIN to 2 VSET, so VIN follows V_T = max(BAT + V_HR, V_FLOOR). V_HR is 0.45 V at tt. It
 is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and 0.41 V at
-ff, 70 C (kc_track's block runs in the agree bench of ad6453c). V_FLOOR is 3.8 V, a resistor ratio times VBG,
+ff, 70 C (kc_track's block runs in the agree bench of the CI run of 28d1615). V_FLOOR is 3.8 V, a resistor ratio times VBG,
 0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against
 3.615 V at ff, block runs). It is set where the core's bias input and the kc_bias sinks keep their headroom at ss,
 0 C, so the bias input was not rebuilt for a lower one. The cell-referred UVLO lets EN rise once VIN is 0.235 V
@@ -96,84 +96,83 @@ track bench holds the loop closed for 5 ms at each of four cells and after end o
 ![tracking bench at tt](doc/track.png)
 
 VIN, 2 VSET, the cell and the charge current on the track bench at tt (transistors, extracted kc_core, other
-blocks schematic, nominal devices), made by `make plots` at commit ad6453c with `doc/plot_track.py`. Each
+blocks schematic, nominal devices), made by `make plots` at commit 28d1615 with `doc/plot_track.py`. Each
 wake-up starts at the link's 5.0 V; once EN and VSET rise the regulator pulls VIN down to V_T (the 3.8 V floor
 for the 2.5 and 2.8 V cells, BAT + V_HR above it), and the charge current does not move when it does.
 
 ## Results
 
-Transistor figures come from the whole `signoff run` of both configurations that `.ci/run` made on a clean clone
-of commit 0e06bdc on 2026-12-24 (02:53 to 04:35 UTC, spec/values.csv of that run). kinchg ended in SIGNOFF PASS
-(37 of 37 spec items, the stretch row wakeup_time missed and printed, all three circuit faults caught) and
-kinchg_core in SIGNOFF OPEN on core_offset. Every row simulates the extracted kc_core (capacitance only) with
-the schematics of the other blocks. Sampled rows give the range over their 10 fixed-seed samples, and the 3 sigma
-rows the mean and sigma of 30. The model rows (model_float, model_edges, efficiency, track_efficiency) come from
-`signoff sim` runs at tt, ss and ff of commit ad6453c, which mends the model's wake-up near float
-(doc/failures.md); efficiency and track_efficiency read exactly as in the CI run of 0e06bdc, and model_float
-moved from 1.55, 1.29 and 2.08 mV there. Model figures are the model's, with its parameters from block runs of
-the extracted core and the schematics at that corner. Rows marked pending stand in `signoff/pending`.
+Transistor and model figures come from the whole `signoff run` of both configurations that `.ci/run` made on a
+clean clone of commit 28d1615 on 2026-12-24 (08:05 to 08:55 UTC, spec/values.csv and the run logs of that run).
+kinchg ended in SIGNOFF PASS (38 of 38 spec items, the stretch row wakeup_time missed and printed, all three
+circuit faults caught) and kinchg_core in SIGNOFF OPEN on core_offset. Every transistor row simulates the
+extracted kc_core (capacitance only) with the schematics of the other blocks. Sampled rows give the range over
+their 10 fixed-seed samples, and the 3 sigma rows the mean and sigma of 30. The model rows (model_float,
+model_edges, efficiency, track_efficiency) are the model's, with its parameters from block runs of the extracted
+core and the schematics at that corner. Rows marked pending stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | float | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.199 to 4.208 V | 4.201 to 4.212 V |
-| float_3sigma (own) | 4.175 to 4.225 V | mean 4.2020 V, sigma 2.7 mV | 4.2017 V, 2.6 mV | 4.2047 V, 2.9 mV |
-| float_ramp | at most 2 mV | 0.97 mV | 0.99 mV | 0.97 mV |
-| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.818 to 2.162 mA | 1.803 to 2.144 mA | 1.802 to 2.160 mA |
-| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.907, sigma 0.062 mA | 1.893, 0.063 mA | 1.889, 0.058 mA |
-| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 1.988, sigma 0.064 mA | 1.966, 0.066 mA | 1.997, 0.061 mA |
-| trickle | 0.15 to 0.25 mA | 0.181 to 0.227 mA | 0.178 to 0.225 mA | 0.183 to 0.228 mA |
-| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.1995, sigma 0.0102 mA | 0.1961, 0.0104 mA | 0.2017, 0.0097 mA |
+| float_3sigma (own) | 4.175 to 4.225 V | mean 4.2020 V, sigma 2.7 mV | 4.2016 V, 2.6 mV | 4.2047 V, 2.9 mV |
+| float_ramp | at most 2 mV | 1.05 mV | 1.04 mV | 0.96 mV |
+| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.890 to 2.248 mA | 1.876 to 2.230 mA | 1.874 to 2.246 mA |
+| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.984, sigma 0.064 mA | 1.969, 0.066 mA | 1.965, 0.060 mA |
+| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 2.068, sigma 0.067 mA | 2.045, 0.068 mA | 2.077, 0.063 mA |
+| trickle | 0.15 to 0.25 mA | 0.189 to 0.236 mA | 0.185 to 0.234 mA | 0.191 to 0.237 mA |
+| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.2075, sigma 0.0106 mA | 0.2040, 0.0108 mA | 0.2099, 0.0101 mA |
 | detector | 2.94 to 3.06 V | 2.992 to 3.000 V | 2.992 to 3.000 V | 2.992 to 3.000 V |
-| eoc | 0.14 to 0.26 mA | 0.158 to 0.192 mA | 0.150 to 0.184 mA | 0.168 to 0.202 mA |
-| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1787, sigma 0.0083 mA | 0.1707, 0.0083 mA | 0.1885, 0.0080 mA |
+| eoc | 0.14 to 0.26 mA | 0.164 to 0.201 mA | 0.156 to 0.192 mA | 0.175 to 0.210 mA |
+| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1863, sigma 0.0087 mA | 0.1778, 0.0086 mA | 0.1962, 0.0084 mA |
 | eoc_off | at most 1 uA | 0 uA | 0 uA | 0 uA |
 | eoc_edges (own) | exactly 3 | 3 in every sample | 3 | 3 |
 | drain | at most 2 uA | 0.12 nA | 0.11 nA | 0.36 nA |
 | quiescent | at most 60 uA at tt | 33.1 uA | | |
 | pd_vin | at most 1 uA | 0.71 nA | 0.52 nA | 2.9 nA |
 | pd_cell | at most 2 uA | 13 pA | 20 pA | 31 pA |
-| wakeup | 1.7 to 2.3 mA | 1.976 mA | 1.950 mA | 1.987 mA |
-| wakeup_time (stretch) | at most 50 us | 204 us, pending | 271 us | 155 us |
+| wakeup | 1.7 to 2.3 mA | 2.055 mA | 2.028 mA | 2.067 mA |
+| wakeup_time (stretch) | at most 50 us | 206 us, pending | 273 us | 156 us |
 | buffer_pm | at least 60 deg | 74.5 deg | 70.4 deg | 78.7 deg |
 | loop_pm | at least 45 deg | 89.7 deg | 90.0 deg | 89.7 deg |
 | function_tt, function | 4 phases | 4 | 4 | 4 |
-| rearm (own) | at least 15 mV | 49.4 mV | 45.2 mV | 58.2 mV |
+| rearm (own) | at least 15 mV | 49.3 mV | 45.2 mV | 58.2 mV |
 | reverse (own) | at most 3 uA | 2.59 uA | 2.24 uA | 1.78 uA |
-| collapse.en_peak_ua (printed, no limit) | | 338 uA | 319 uA | 359 uA |
+| collapse.en_peak_ua (printed, no limit) | | 338 uA | 319 uA | 358 uA |
 | buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
-| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.587 mA | 0.604 mA | 0.572 mA |
-| restart_near (own, 4.195 V) | at least 0.14 mA | 0.308 mA | 0.302 mA | 0.336 mA |
+| restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.610 mA | 0.627 mA | 0.595 mA |
+| restart_near (own, 4.195 V) | at least 0.14 mA | 0.320 mA | 0.314 mA | 0.349 mA |
 | vset (own, cells 2.5, 2.8, 3.7, 4.2 V) | -0.1 to 0.1 V | -9.7 to 9.1 mV | 3.2 to 39.1 mV | -51.1 to 11.4 mV |
 | track_hold (own) | no EN fall | 0 | 0 | 0 |
-| track_step (own) | -10 to 10 % | -0.013 to 0.014 % | -0.014 to 0.007 % | -0.008 to 0.034 % |
+| track_step (own) | -10 to 10 % | -0.013 to 0.015 % | -0.014 to 0.007 % | -0.008 to 0.034 % |
 | quiescent_track (own) | at most 60 uA at tt | 32.2 uA | | |
-| track_cc (own, 4.0, 3.55, 3.1 V) | 1.7 to 2.3 mA | 1.790 to 2.110 mA | 1.802 to 2.106 mA | 1.761 to 2.106 mA |
-| track_trickle (own) | 0.15 to 0.25 mA | 0.175 to 0.218 mA | 0.173 to 0.218 mA | 0.175 to 0.215 mA |
+| track_cc (own, 4.0, 3.55, 3.1 V) | 1.7 to 2.3 mA | 1.862 to 2.194 mA | 1.874 to 2.191 mA | 1.832 to 2.190 mA |
+| track_trickle (own) | 0.15 to 0.25 mA | 0.182 to 0.227 mA | 0.180 to 0.227 mA | 0.182 to 0.224 mA |
 | track_float (own) | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.198 to 4.208 V | 4.200 to 4.210 V |
-| track_eoc (own) | 0.14 to 0.26 mA | 0.155 to 0.189 mA | 0.152 to 0.186 mA | 0.160 to 0.193 mA |
+| track_eoc (own) | 0.14 to 0.26 mA | 0.161 to 0.197 mA | 0.158 to 0.195 mA | 0.167 to 0.201 mA |
 | core_offset (kinchg_core, own) | -5.7 to 5.7 mV, 3 sigma of 30 | mean 1.46, sigma 1.64 mV, pending | 1.03, 1.54 mV | 3.72, 1.80 mV, pending |
-| model_float (model against transistors) | at most 5 mV | 1.31 mV | 1.21 mV | 1.98 mV |
-| model_edges (own, model) | exactly 3 | 3 | 3 | 3 |
-| efficiency (stretch, model, LiCoO2 cell, VIN 5.0 V) | at least 72 % | 74.90 % | 74.96 % | 74.82 % |
-| efficiency of the example cell (printed) | | 69.62 % | 69.67 % | 69.54 % |
-| track_efficiency (own, model, LiCoO2 cell, VIN on V_T) | at least 85 % | 87.85 % | 87.25 % | 88.37 % |
-| track_efficiency of the example cell (printed) | | 86.08 % | 85.63 % | 86.39 % |
+| model_float (model against transistors) | at most 5 mV | 1.25 mV | 1.20 mV | 1.98 mV |
+| model_edges (own, model, awake and after a wake-up at 4.17 V) | exactly 3 | 3 | 3 | 3 |
+| efficiency (stretch, model, LiCoO2 cell, VIN 5.0 V) | at least 72 % | 74.96 % | 75.01 % | 74.88 % |
+| efficiency of the example cell (printed) | | 69.68 % | 69.74 % | 69.61 % |
+| track_efficiency (own, model, LiCoO2 cell, VIN on V_T) | at least 85 % | 87.92 % | 87.30 % | 88.53 % |
+| track_efficiency of the example cell (printed) | | 86.16 % | 85.69 % | 86.56 % |
 
-Margins, as mean and sigma over the samples. Every fixed-VIN current row holds its mean and 3 sigma inside
-the limits at every corner, but some only just: the lowest constant current at ss (30 samples: mean minus
-3 sigma 1.703 mA against 1.7 mA) and ff (1.716 mA), end of charge at ss (0.146 mA against 0.14 mA) and trickle
-at ss (0.165 mA against 0.15 mA). Float is centred 2 to 5 mV high with a sigma of about 3 mV. All 93
-float-bench runs counted exactly 3 EOC edges.
+Margins, as mean and sigma over the samples. Every current row holds its mean and 3 sigma inside the limits
+at every corner. Since the pass device went from 200 to 208 fingers (doc/failures.md), the constant current sits
+about as far inside each limit: over 30 samples the lowest reading has mean minus 3 sigma 1.791, 1.771 and
+1.784 mA at tt, ss and ff (1.7 mA limit) and the highest mean plus 3 sigma 2.267, 2.249 and 2.266 mA (2.3 mA
+limit), half a sigma to spare at the top. Trickle reaches 0.176 to 0.240 mA at 3 sigma (0.15 to 0.25 mA), the
+end-of-charge current 0.152 to 0.221 mA (0.14 to 0.26 mA). Float is centred 2 to 5 mV high with a sigma of about
+3 mV. All 93 float-bench runs counted exactly 3 EOC edges.
 
-The tracked rows draw 10 samples, so their margins rest on 10. The tracked constant current is the thinnest of
-all: the lowest of its three readings in each sample has a mean of 1.905 mA and a sigma of 0.075 mA at tt (1.919
-and 0.078 at ss, 1.870 and 0.070 at ff), so mean minus 3 sigma is 1.679, 1.685 and 1.660 mA, below the 1.7 mA
-limit: the mean sits 2.7, 2.8 and 2.4 sigma above it, and every sample holds it. It reads 1 to 2.5 % below the
-fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where the kc_chain block run gives
-0.975 to 0.981 of full current (0.40 to 0.50 V of VSD, tt), and V_HR is lowest at ff, 70 C (0.41 V; VIN - BAT at
-end of charge reads 0.39 V there). This stands in `signoff/pending` (track_cc_margin). The other tracked rows keep
-3 sigma: trickle mean minus 3 sigma 0.158, 0.155 and 0.160 mA; end of charge 0.149, 0.146 and 0.155 mA; float
-4.1943 to 4.2130 V over the three corners (sigma 2.6 to 3.0 mV).
+The tracked rows draw 10 samples, so their margins rest on 10. The tracked constant current reads 1 to 2.5 %
+below the fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where it gives 0.975
+to 0.981 of full current (0.40 to 0.50 V of VSD, kc_chain block run, tt), and V_HR is lowest at ff, 70 C
+(0.41 V; VIN - BAT at end of charge reads 0.39 V there). The lowest of its three readings in each sample has a
+mean of 1.981, 1.996 and 1.944 mA and a sigma of 0.078, 0.081 and 0.073 mA at tt, ss and ff, so mean minus
+3 sigma is 1.746, 1.752 and 1.727 mA (it was 1.660 mA at ff with 200 fingers). The other tracked rows keep
+3 sigma: trickle 0.162 to 0.243 mA; end of charge 0.152 to 0.215 mA; float 4.1943 to 4.2129 V over the three
+corners (sigma 2.7 to 3.0 mV).
 
 On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
 6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which
@@ -209,8 +208,7 @@ example battery cell (Modelica.Electrical.Batteries.ParameterRecords.ExampleData
 whose curve averages 3.56 V. The efficiency rows are judged on the LiCoO2 cell and print the example cell's
 figure beside it (eta_example_pct).
 
-The tt column is what the efficiency bench printed at tt in a `signoff sim` run of commit ad6453c (VIN 5.0 V,
-nominal devices).
+The tt column is what the efficiency bench printed at tt in the CI run of 28d1615 (VIN 5.0 V, nominal devices).
 
 | parameter | meaning | block run (benches/blocks.py) | tt |
 |---|---|---|---|
@@ -219,8 +217,8 @@ nominal devices).
 | ktrk | tail in trickle over I_T | the same run with TRK high | 0.0984 |
 | kappa, lnr | fit of 2 atanh(I_OUT/I_T) = kappa (V_REF - V_BATS)/U_T + lnr, 0.05 to 0.8 of I_T | BATS ramped through REF at 10 mV/ms, up and down | 0.541, 0.2083 |
 | keoc, krearm | I_OUT/I_T where EOC rises and falls | the same ramp, read 1 us before each edge | 0.0964, 0.515 |
-| g, g_low | chain gain at I_T (cell 3.7 V) and I_T/10 (cell 4.2 V) | kc_chain driven by a copy of the core's diode and follower | 19 992, 19 834 |
-| kpass, vpass | pass(v) fit, 0.12 to 1.0 V of VSD | kc_chain at full drive, VIN - BAT swept down | 1.489, 0.0885 V |
+| g, g_low | chain gain at I_T (cell 3.7 V) and I_T/10 (cell 4.2 V) | kc_chain driven by a copy of the core's diode and follower | 20 792, 20 628 |
+| kpass, vpass | pass(v) fit, 0.12 to 1.0 V of VSD | kc_chain at full drive, VIN - BAT swept down | 1.488, 0.0885 V |
 | vdet_fall, vdet_rise | detector trips | kc_det on a 0.2 V/ms ramp | 2.9958, 3.0400 V |
 | idet_a | current from the cell with EN high, detector and kc_uvlo | kc_det with kc_bias and kc_uvlo, cell at 3.7 V | 1.86 uA |
 | kfloor_rise, kfloor_fall | floor trips over VBG | kc_bias with kc_uvlo, VIN ramped 3.3 to 3.9 V and back, cell 2.5 V | 3.0137, 2.9634 |
@@ -234,15 +232,15 @@ agree.dvfloat_mv. The efficiency bench (`benches/efficiency.py`) makes the same 
 cells on the model from empty to end of charge at VIN 5.0 V, and `benches/energy.py` finds the phases and
 integrates the energy into the cell and from VIN in each. It then charges both cells again with VIN on the
 bench regulator, so VIN follows V_T through the whole charge (figures named track_..., row track_efficiency),
-from the same block runs. A whole charge takes about 2 s of CPU; the block runs take about a minute. Every bench prints every parameter it used, and no bench falls back to design
-values: a block run that cannot run fails the bench. The model's figures in the results table say that they are
+from the same block runs. A whole charge takes about 2 s of CPU; the block runs take about a minute. Every
+bench prints every parameter it used, and no bench falls back to design values: a block run that cannot run fails the bench. The model's figures in the results table say that they are
 the model's.
 
-On the LiCoO2 cell the efficiency stretch row is met: 74.90 % at tt, 74.96 % at ss and 74.82 % at ff at VIN
-5.0 V (model, `signoff sim` of commit ad6453c), against 69.62 %, 69.67 % and 69.54 % for the example cell, whose
-bound of 71.3 % belonged to its low curve. With VIN on V_T the charge reads 87.85 %, 87.25 % and 88.37 % (example
-cell 86.08 %, 85.63 % and 86.39 %). The LiCoO2 cell charges from empty in 15.6 h at tt (1.3 h of trickle, 10.8 h of
-constant current, 3.4 h of constant voltage).
+On the LiCoO2 cell the efficiency stretch row is met: 74.96 % at tt, 75.01 % at ss and 74.88 % at ff at VIN
+5.0 V (model, CI run of 28d1615), against 69.68 %, 69.74 % and 69.61 % for the example cell, whose bound of
+71.3 % belonged to its low curve. With VIN on V_T the charge reads 87.92 %, 87.30 % and 88.53 % (example cell
+86.16 %, 85.69 % and 86.56 %). The LiCoO2 cell charges from empty in 15.0 h at tt (1.3 h of trickle, 10.4 h of
+constant current, 3.3 h of constant voltage).
 
 ## Planted faults
 
@@ -301,7 +299,8 @@ unit wired to REF), which LVS catches.
 `make crossings` runs each block's shortest bench, with the float, charge and track benches, once at four more
 corners (ss at 0 C and 5.5 V, ff at 70 C and 4.5 V, and each transistor corner with the other passives), on
 nominal devices, outside CI. The results are in doc/crossings.md, from a run on the circuits and benches of
-commit ad6453c. Every row was met there except the stretch row wakeup_time. vset keeps only 10 mV and 5 mV of
+commit ad6453c, before the pass device went from 200 to 208 fingers, so its current figures read about 4 %
+low against the present circuit; it was not rerun. Every row was met there except the stretch row wakeup_time. vset keeps only 10 mV and 5 mV of
 its 0.1 V limit at the two crossings that swap the passives, because V_HR follows the resistor corner.
 
 ## Building and testing
@@ -327,39 +326,43 @@ stands in `signoff/pending`, so kc_core is not signed off.
 ### Sign-off cost
 
 `make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine. It
-does not: it stands in `signoff/pending` (signoff_cost) with three attempts and an analysis in doc/failures.md.
-The figures are from `.ci/run` on a clean clone of commit 0e06bdc on 2026-12-24 (8 cores, four signoff jobs at a
-time, with other simulations sharing the machine for most of the run): `make test` took 91 minutes and
-312 core-minutes (user 18598 s, system 136 s). The run folders below sum to 340 minutes, more than that, because
-the machine was overloaded and they count waiting time as well.
+does: `.ci/run` on a clean clone of commit 28d1615 on 2026-12-24 (8 cores, two signoff jobs at a time, no other
+simulation on the machine) ran `make test` in 46 minutes and 84.7 core-minutes (user 4999 s, system 85 s). The
+same run on commit cc7fc4c, before the pass device's change and with the tracked efficiency still run apart,
+took 86.4 core-minutes. The CI run of 0e06bdc, before the benches were made cheaper, took 312 core-minutes with
+four jobs on a loaded machine. What made the difference is in doc/failures.md (sign-off cost): the float,
+current, detector and quiescent benches start awake from an operating point instead of waking from PD, those
+four and the collapse bench run at reltol 1e-4, the efficiency bench charges both cells at 5.0 V and on V_T from
+one set of block runs, and two jobs run at a time.
 
 | configuration | group | bench | runs | core-seconds |
 |---|---|---|---|---|
-| kinchg | rows | float | 93 | 6570 |
-| kinchg | rows | current | 90 | 4455 |
-| kinchg | fault kc_det_divider_unit | detector | 30 | 2295 |
-| kinchg | rows | detector | 30 | 1561 |
-| kinchg | rows | wakeup | 3 | 1058 |
-| kinchg | fault kc_track_tap_unit | track | 3 | 967 |
-| kinchg | rows | collapse | 3 | 718 |
-| kinchg | rows | track | 3 | 621 |
-| kinchg | rows | agree | 3 | 476 |
-| kinchg | rows | efficiency | 3 | 314 |
-| kinchg | rows | track_efficiency | 3 | 314 |
-| kinchg | fault kc_bias_core_copy | charge | 3 | 245 |
-| kinchg | rows | charge | 3 | 145 |
-| kinchg | rows | loop | 3 | 132 |
-| kinchg | rows | quiescent | 1 | 53 |
-| kinchg | rows | powerdown | 3 | 9 |
-| kinchg | rows | drain | 3 | 8 |
+| kinchg | rows | float | 93 | 1415 |
+| kinchg | rows | current | 90 | 714 |
+| kinchg | fault kc_track_tap_unit | track | 3 | 667 |
+| kinchg | rows | wakeup | 3 | 549 |
+| kinchg | rows | track | 3 | 415 |
+| kinchg | rows | collapse | 3 | 291 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 234 |
+| kinchg | rows | agree | 3 | 177 |
+| kinchg | rows | detector | 30 | 164 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 162 |
+| kinchg | rows | efficiency | 3 | 141 |
+| kinchg | rows | charge | 3 | 85 |
+| kinchg | rows | loop | 3 | 64 |
+| kinchg | rows | drain | 3 | 5 |
+| kinchg | rows | quiescent | 1 | 4 |
+| kinchg | rows | powerdown | 3 | 4 |
 | kinchg | rows | buffer | 3 | 1 |
-| kinchg | all | | 283 | 19942 |
-| kinchg_core | rows | core | 90 | 473 |
-| kinchg_core | all | | 90 | 473 |
+| kinchg | all | | 280 | 5092 |
+| kinchg_core | rows | core | 90 | 368 |
+| kinchg_core | all | | 90 | 368 |
 
+The run folders sum to 5460 s (91 minutes), more than `time make test` counts, so their spans hold some time
+that was not CPU time; where it went was not measured.
 The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
 last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU time;
-where more runs than cores share the machine it also counts their waiting, and reads high; `time make test` also
+where other work shares the machine it also counts waiting, and reads high; `time make test` also
 counts the netlisting, the layout, the model's compilation, pytest and signoff's own checks. A fault's row reruns
 its bench at every corner and sample of that row. The float bench carries the float, end-of-charge, re-arm,
 EOC-edge and tracked float rows in one run, and the current bench the constant-current, trickle and tracked
@@ -383,10 +386,10 @@ must stay at 1e-5, because their restart at 4.18 V ends with EOC high at 1e-4 (d
 
 ![charge bench at tt](doc/charge.png)
 
-The plot is the tt charge run that `make plots` made at commit ad6453c, on the extracted kc_core and the
-schematics of the other blocks (generated by `doc/plot_charge.py`). Trickle starts about 210 us after PD falls,
+The plot is the tt charge run that `make plots` made at commit 28d1615, on the extracted kc_core and the
+schematics of the other blocks (generated by `doc/plot_charge.py`). Trickle starts about 200 us after PD falls,
 because node O charges on the 10 nA trickle tail. About 20 us after TRK falls (3.04 V) the current peaks at
-2.48 mA and stays above 2.3 mA for 4.2 us before it settles at 2.0 mA. That step lies below the 3.1 V where the
+2.58 mA and stays above 2.3 mA for 5.8 us before it settles at 2.07 mA. That step lies below the 3.1 V where the
 charge bench starts to judge constant current, so no row covers it.
 
 Figures that the project computes outside ngspice are Python in `benches/`, each with pytest tests in `tests/`

@@ -10,15 +10,16 @@ nanoamperes in power-down.
 ## How it charges
 
 The charge current is the output of an OTA whose NMOS input pair runs in weak inversion, mirrored up by a gain
-of 20 000:
+of 20 800 (a x100 mirror, then the pass device at 208 times its diode):
 
     I_CH = G * I_T * tanh(x),   x = ( kappa*(V_REF - V_BAT)/U_T + ln(11/9) ) / 2
 
-Far below V_REF the tanh saturates and the cell takes G * I_T = 2 mA (constant current). Within about 100 mV of
-V_REF the current falls smoothly (constant voltage), so there is no mode switch and no sense resistor. The input
-pair is drawn 11:9, so the output crosses I_T/10 exactly where V_BAT = V_REF, at any temperature. A current
-comparator watches the OTA's own output and raises EOC there, which is 0.2 mA of charge current. V_REF is
-3.5 * VBG from a buffered 5:2 divider.
+Far below V_REF the tanh saturates and the cell takes G * I_T, 2.08 mA drawn and about 2.0 mA as measured, since
+the pass device gives a few percent less than its diode at the VSD it works at (constant current). Within about 100
+mV of V_REF the current falls smoothly (constant voltage), so there is no mode switch and no sense resistor. The
+input pair is drawn 11:9, so the output crosses I_T/10 exactly where V_BAT = V_REF, at any temperature. A current
+comparator watches the OTA's own output and raises EOC there, which is 0.2 mA of charge current. V_REF is 3.5 * VBG
+from a buffered 5:2 divider.
 
 Below 3.0 V the detector raises TRK and the OTA tail is cut to a tenth, so a deep-discharged cell is brought up at
 0.2 mA (trickle). TRK falls again at about 3.04 V on the way up.
@@ -44,26 +45,25 @@ float, and a top-up then starts at about half current.
 
 ## Electrical characteristics
 
-Transistor figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit 0e06bdc
-(2026-12-24, 02:53 to 04:35 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
+Transistor and model figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit
+28d1615 (2026-12-24, 08:05 to 08:55 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
 schematics of the other blocks, at tt (5.0 V, 27 C), ss (4.5 V, 0 C, high passives) and ff (5.5 V, 70 C, low
-passives). Minimum and maximum are over the three corners and, where a row draws them, over 10 fixed-seed
-mismatch samples at each corner; typical is the tt value (the mean of the tt samples where there are samples).
-Model figures come from the behavioural model with its parameters from the block runs at the same corner, and
-say so; they are from `signoff sim` runs of commit ad6453c at tt, ss and ff. Cell at the BAT pin through
-2 ohm, VBG 1.2 V, IBIAS 100 nA. Tracked figures have VIN on the bench regulator (the 5.0 V link behind 5 ohm,
-following 2 V(VSET) with a 200 us lag).
+passives). Minimum and maximum are over the three corners and, where a row draws them, over 10 fixed-seed mismatch
+samples at each corner; typical is the tt value (the mean of the tt samples where there are samples). Model figures
+come from the behavioural model with its parameters from the block runs at the same corner, and say so. Cell at the
+BAT pin through 2 ohm, VBG 1.2 V, IBIAS 100 nA. Tracked figures have VIN on the bench regulator (the 5.0 V link
+behind 5 ohm, following 2 V(VSET) with a 200 us lag).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | float voltage | charge current at the end-of-charge point, cell ramp 40 mV/ms | 4.199 | 4.203 | 4.212 | V | transistors, float bench |
-| float voltage, 30 samples | mean at each corner (sigma 2.6 to 2.9 mV) | 4.2017 | 4.2020 | 4.2047 | V | transistors, float bench |
-| float shift with ramp rate | ramp rate halved | 0.97 | 0.97 | 0.99 | mV | transistors, float bench |
-| constant current | cell at 3.1, 3.55 and 4.0 V | 1.802 | 1.985 | 2.162 | mA | transistors, current bench |
-| trickle current | cell at 2.8 V | 0.178 | 0.204 | 0.228 | mA | transistors, current bench |
-| end-of-charge current | EOC rises | 0.150 | 0.179 | 0.202 | mA | transistors, float bench |
+| float voltage, 30 samples | mean at each corner (sigma 2.6 to 2.9 mV) | 4.2016 | 4.2020 | 4.2047 | V | transistors, float bench |
+| float shift with ramp rate | ramp rate halved | 0.96 | 1.05 | 1.05 | mV | transistors, float bench |
+| constant current | cell at 3.1, 3.55 and 4.0 V | 1.874 | 2.064 | 2.248 | mA | transistors, current bench |
+| trickle current | cell at 2.8 V | 0.185 | 0.212 | 0.237 | mA | transistors, current bench |
+| end-of-charge current | EOC rises | 0.156 | 0.187 | 0.210 | mA | transistors, float bench |
 | charge current after end of charge | | | 0 | 0 | uA | transistors, float bench |
-| re-arm | below the end-of-charge voltage | 45.2 | 49.4 | 58.2 | mV | transistors, float bench |
+| re-arm | below the end-of-charge voltage | 45.2 | 49.3 | 58.2 | mV | transistors, float bench |
 | detector falling trip | TRK rises | 2.992 | 2.996 | 3.000 | V | transistors, detector bench |
 | detector rising trip | TRK falls | 3.036 | 3.040 | 3.045 | V | transistors, detector bench |
 | quiescent current | VIN current minus cell current, constant current at 3.7 V | | 33.1 | | uA | transistors, quiescent bench (tt only) |
@@ -72,31 +72,31 @@ following 2 V(VSET) with a 200 us lag).
 | cell current in power-down | PD high, cell at 3.7 V | | 13 | 31 | pA | transistors, powerdown bench |
 | cell drain with VIN at 0 V | cell at 3.7 V | | 0.12 | 0.36 | nA | transistors, drain bench |
 | reverse current | largest 100 us mean while VIN collapses or sits at 3.5 V | | 2.59 | 2.59 | uA | transistors, collapse bench |
-| cell current pulse at EN's rise | VIN ramping up through the UVLO, peak within 5 us of EN rising, about 20 ns wide | 319 | 338 | 359 | uA | transistors, collapse bench |
-| charge current after wake-up | PD falls, cell at 3.7 V | 1.950 | 1.976 | 1.987 | mA | transistors, wakeup bench |
-| wake-up time | PD falls to within 10 % of final current, worst of the cell at 3.7, 2.8 and 4.1 V, which is the 2.8 V trickle case (stretch target 50 us, not met) | 155 | 204 | 271 | us | transistors, wakeup bench |
-| restart current | wake-up, 40 us VIN sag and 5 us PD pulse at 4.18 V; wake-up at 4.195 V | 0.572 | 0.587 | 0.604 | mA | transistors, wakeup bench (4.195 V: 0.302 to 0.336 mA) |
+| cell current pulse at EN's rise | VIN ramping up through the UVLO, peak within 5 us of EN rising, about 20 ns wide | 319 | 338 | 358 | uA | transistors, collapse bench |
+| charge current after wake-up | PD falls, cell at 3.7 V | 2.028 | 2.055 | 2.067 | mA | transistors, wakeup bench |
+| wake-up time | PD falls to within 10 % of final current, worst of the cell at 3.7, 2.8 and 4.1 V, which is the 2.8 V trickle case (stretch target 50 us, not met) | 156 | 206 | 273 | us | transistors, wakeup bench |
+| restart current | wake-up, 40 us VIN sag and 5 us PD pulse at 4.18 V; wake-up at 4.195 V | 0.595 | 0.610 | 0.627 | mA | transistors, wakeup bench (4.195 V: 0.314 to 0.349 mA) |
 | charge loop phase margin | float point, R_S 0.5 and 5 ohm, 4.7 uF and 75 F | 89.7 | 89.7 | 90.0 | deg | transistors, loop bench |
 | reference buffer phase margin | with its divider and load | 70.4 | 74.5 | 78.7 | deg | transistors, buffer bench |
 | VSET error | 2 VSET - max(BAT + 0.45 V, 3.8 V), cells 2.5, 2.8, 3.7 and 4.2 V, nominal devices | -51 | | 39 | mV | transistors, track bench (tt -9.7 to 9.1 mV) |
 | V_HR | VSET law above the floor, nominal devices | 0.411 | 0.446 | 0.480 | V | kc_track block runs (agree bench; ff, tt, ss) |
 | V_FLOOR | VSET law below the floor, nominal devices | 3.812 | 3.815 | 3.821 | V | kc_track block runs (agree bench) |
-| constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.761 | 1.943 | 2.110 | mA | transistors, current bench |
-| trickle current, tracked | cell at 2.8 V | 0.173 | 0.196 | 0.218 | mA | transistors, current bench |
+| constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.832 | 2.021 | 2.194 | mA | transistors, current bench |
+| trickle current, tracked | cell at 2.8 V | 0.180 | 0.204 | 0.227 | mA | transistors, current bench |
 | float voltage, tracked | as above, VIN on the regulator | 4.198 | 4.203 | 4.210 | V | transistors, float bench |
-| end-of-charge current, tracked | EOC rises | 0.152 | 0.176 | 0.193 | mA | transistors, float bench |
+| end-of-charge current, tracked | EOC rises | 0.158 | 0.184 | 0.201 | mA | transistors, float bench |
 | VIN minus BAT at end of charge, tracked | nominal devices | 0.39 | 0.43 | 0.47 | V | transistors, float bench |
 | charge current step when the regulator engages | 1 ms after VIN moves from 5.0 V to V_T, cells 3.7 and 4.18 V | -0.014 | | 0.034 | % | transistors, track bench |
 | quiescent current, tracked | constant current at 3.7 V, VIN on V_T | | 32.2 | | uA | transistors, track bench (tt only) |
-| model and transistors, float | difference, nominal devices | 1.21 | 1.31 | 1.98 | mV | agree bench, model against transistors |
-| efficiency, whole charge | 25 mAh LiCoO2 cell from empty, VIN 5.0 V | 74.82 | 74.90 | 74.96 | % | model, efficiency bench (example cell 69.54 to 69.67 %) |
-| efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.25 | 87.85 | 88.37 | % | model, efficiency bench, track_eta_pct (example cell 85.63 to 86.39 %) |
-| charge time, whole charge | 25 mAh LiCoO2 cell from empty to end of charge, VIN 5.0 V | 15.46 | 15.58 | 15.86 | h | model, efficiency bench |
+| model and transistors, float | difference, nominal devices | 1.20 | 1.25 | 1.98 | mV | agree bench, model against transistors |
+| efficiency, whole charge | 25 mAh LiCoO2 cell from empty, VIN 5.0 V | 74.88 | 74.96 | 75.01 | % | model, efficiency bench (example cell 69.61 to 69.74 %) |
+| efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.30 | 87.92 | 88.53 | % | model, efficiency bench, track_eta_pct (example cell 85.69 to 86.56 %) |
+| charge time, whole charge | 25 mAh LiCoO2 cell from empty to end of charge, VIN 5.0 V | 14.87 | 14.98 | 15.25 | h | model, efficiency bench |
 | core area | kc_core as drawn, 82.98 x 231.87 um | | 19 241 | | um^2 | layout |
 
-The tightest margins are the tracked constant current (mean minus 3 sigma of the lowest reading 1.660 mA at ff
-over 10 samples, below 1.7 mA although every sample holds it), the constant current at ss (30-sample mean
-minus 3 sigma 1.703 mA against 1.7 mA) and the end-of-charge current at ss (0.146 mA against 0.14 mA).
+The tightest margins are the constant current's top (30-sample mean plus 3 sigma of the highest reading 2.267 mA
+at tt against 2.3 mA), the tracked constant current's bottom (mean minus 3 sigma of the lowest reading 1.727 mA at
+ff over 10 samples against 1.7 mA) and the trickle current's top (0.240 mA at ff against 0.25 mA).
 
 The model's whole charge of the LiCoO2 cell at tt and VIN 5.0 V spends 1.34 h in trickle (0.74 mWh into the
 cell of 1.51 mWh from VIN), 10.80 h in constant current (80.23 of 107.92 mWh) and 3.44 h in constant voltage
@@ -138,12 +138,12 @@ own voltage at end of charge by R_S times the end-of-charge current: 0.4 mV at t
 at 5 ohm. A larger R_S lengthens the constant-voltage phase, because the cell reaches float later in the taper.
 The charge loop was checked for stability from 0.5 to 5 ohm with 4.7 uF and 75 F cell models. The detector and
 kc_uvlo draw 1.7 to 2.1 uA from the cell whenever EN is high, including after end of charge. A 25 mAh LiCoO2 cell
-charges in about 15.6 h from empty (model, 1.3 h of it in trickle), because 2 mA is 0.08 C; the example cell,
-whose curve sits lower, takes 18.0 h from 2.5 V and spends over 4 h in trickle.
+charges in about 15.0 h from empty (model, 1.3 h of it in trickle), because 2 mA is 0.08 C; the example cell,
+whose curve sits lower, takes 17.4 h from 2.5 V.
 
 **VIN rail.** At a fixed VIN the range is 4.5 to 5.5 V. Efficiency falls as VIN rises, since the pass device
 drops VIN - V_BAT at the full charge current, so a linear charger at 5.0 V cannot exceed the cell's mean voltage
-over 5.0 V: 74.9 % for the LiCoO2 cell at tt (model), and 87.9 % with VIN on V_T.
+over 5.0 V: 75.0 % for the LiCoO2 cell at tt (model), and 87.9 % with VIN on V_T.
 
 **Tracking.** A link regulator that sets VIN to 2 VSET holds VIN at V_T = max(BAT + V_HR, V_FLOOR), with V_HR =
 0.45 V at tt (0.48 V at ss, 0 C and 0.41 V at ff, 70 C in kc_track's block runs, since it is a current times a
@@ -165,7 +165,7 @@ point does not depend on it.
 ## Plots
 
 Every plot is made by `make plots` from its own tt run under build/plots, by the generator named. The plots
-here were made at commit ad6453c.
+here were made at commit 28d1615.
 
 ![charge profiles](profiles.png)
 
@@ -185,7 +185,7 @@ at the four crossing corners (crossing configuration's nominal float row, `doc/p
 
 ![detector hysteresis](detector.png)
 
-TRK against V(BAT) on the detector bench's ramp down to 2.8 V and back (tt, `doc/plot_detector.py`).
+TRK against V(BAT) on the detector bench's ramp down to 2.9 V and back (tt, `doc/plot_detector.py`).
 
 ![wake-up](wakeup.png)
 

@@ -148,7 +148,7 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
 - **x100 mirror 9 % off.** A W = 42 um, nf = 100 device is binned on its total width, and W = 4.2 um, nf = 10
   stopped ngspice. Fix: 100 separate W = 0.42 um units, two deep.
 - **No model bin for the pass device.** 2700 um of width lies past the largest bin (1010 um). Fix: 8 instances of
-  25 fingers of 26 um.
+  25 fingers of 26 um (26 fingers since the entry on the tracked constant current below).
 - **42 uA from the cell into VIN.** The VIN-switch gate held its charge after IB stopped, so WELL followed VIN
   below BAT. Fix: PMOS diodes from BAT and from VIN on the switch gates.
 - **Chatter at switchover.** The VIN-switch gate also drove the BAT-switch driver and the hysteresis. Fix: a
@@ -157,6 +157,17 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   NMOS. Fix: a VIN-gated PMOS presets it to the cut-off state.
 - **WELL sagged at cut-off.** Fix: a weaker pass-gate pull-up, larger well switches, and a 2 pF n-well
   capacitance estimate.
+- **Tracked constant current under its 3-sigma margin.** With VIN on V_T the pass device works at 0.4 to 0.5 V
+  of VSD against its diode's VSG, and gives 0.975 to 0.981 of the current it gives at fixed VIN (kc_chain block
+  run, tt), so the lowest of the three tracked readings in each sample had a mean of 1.905, 1.919 and 1.870 mA
+  with a sigma of 0.070 to 0.078 mA at tt, ss and ff: mean minus 3 sigma 1.679, 1.685 and 1.660 mA, under the
+  1.7 mA limit, although every sample held it (CI run of 0e06bdc). The fixed-VIN constant current sat low as
+  well (ss: 30-sample mean minus 3 sigma 1.703 mA). Fix: the pass device has 208 fingers of 26 um in place of
+  200 (8 instances of 26), 4 % more current, which puts the tracked low end and the fixed-VIN high end the same
+  distance inside their limits. The current bench at 28d1615 (signoff sim, all samples at tt, ss and ff): tracked
+  lowest reading mean 1.981, 1.996 and 1.944 mA, sigma 0.078, 0.081 and 0.073 mA (mean minus 3 sigma 1.746,
+  1.752 and 1.727 mA); fixed-VIN cc_min_3sigma 1.791, 1.771 and 1.784 mA, cc_max_3sigma 2.267, 2.249 and
+  2.266 mA; trickle_3sigma up to 0.240 mA.
 
 ## kc_det
 
@@ -256,9 +267,17 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   start awake from an operating point with PD low, and those four and the collapse bench run at reltol 1e-4
   (entries below); the efficiency bench charges both cells at 5.0 V and on V_T from one set of block runs, where
   the tracked charges had a bench and block runs of their own; and signoff runs two jobs at a time, as the 2-core
-  machine would. Measured alone at tt on nominal devices, a float run took 40 s before and about 15 s after, a
-  current run 40 s and 11 s, a detector run 36 s and 5 s. The CI run of COMMIT_PLACEHOLDER took CORE_PLACEHOLDER
-  core-minutes (README cost table).
+  machine would. The 31 float runs at tt (signoff sim, eight at a time) took 2618 core-seconds before and 739
+  after; the nominal tt current run took 40.5 s before and 16.1 s after, and the detector run 36 s before
+  (wall time of signoff sim, which includes kc_core's extraction, about 5 s), and the 11 detector runs at tt
+  81 core-seconds after. Every moved figure was compared at tt on nominal devices, before (benches of 0e06bdc)
+  and after (the after figures from the CI run of cc7fc4c, still at 200 fingers): float 4.20277 V in both,
+  float_ramp 0.973 and 0.989 mV (the s/2 ramp moves 0.4 mV in its 10 us largest time step), end of charge
+  0.17775 and 0.17778 mA, re-arm 49.365 and 49.368 mV, 3 edges in both, tracked end of charge 0.17458 and
+  0.17531 mA (its edge 1 us earlier, a tenth of a time step); current and trickle unchanged to five digits
+  (signoff sim); detector trips 2.9958 and 3.0400 V in both;
+  quiescent 33.059 and 33.058 uA; reverse current 2.5884 uA in both, the EN pulse 338.48 and 338.30 uA. The CI
+  run of cc7fc4c then took 86.4 core-minutes and that of 28d1615 84.7 (README cost table).
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
