@@ -325,8 +325,8 @@ stands in `signoff/pending`, so kc_core is not signed off.
 
 ### Sign-off cost
 
-`make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine. It
-does: `.ci/run` on a clean clone of commit 28d1615 on 2026-12-24 (8 cores, two signoff jobs at a time, no other
+`make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine.
+`.ci/run` on a clean clone of commit 28d1615 on 2026-12-24 (8 cores, two signoff jobs at a time, no other
 simulation on the machine) ran `make test` in 46 minutes and 84.7 core-minutes (user 4999 s, system 85 s). The
 same run on commit cc7fc4c, before the pass device's change and with the tracked efficiency still run apart,
 took 86.4 core-minutes. The CI run of 0e06bdc, before the benches were made cheaper, took 312 core-minutes with
@@ -335,28 +335,36 @@ current, detector and quiescent benches start awake from an operating point inst
 four and the collapse bench run at reltol 1e-4, the efficiency bench charges both cells at 5.0 V and on V_T from
 one set of block runs, and two jobs run at a time.
 
-| configuration | group | bench | runs | core-seconds |
-|---|---|---|---|---|
-| kinchg | rows | float | 93 | 1415 |
-| kinchg | rows | current | 90 | 714 |
-| kinchg | fault kc_track_tap_unit | track | 3 | 667 |
-| kinchg | rows | wakeup | 3 | 549 |
-| kinchg | rows | track | 3 | 415 |
-| kinchg | rows | collapse | 3 | 291 |
-| kinchg | fault kc_det_divider_unit | detector | 30 | 234 |
-| kinchg | rows | agree | 3 | 177 |
-| kinchg | rows | detector | 30 | 164 |
-| kinchg | fault kc_bias_core_copy | charge | 3 | 162 |
-| kinchg | rows | efficiency | 3 | 141 |
-| kinchg | rows | charge | 3 | 85 |
-| kinchg | rows | loop | 3 | 64 |
-| kinchg | rows | drain | 3 | 5 |
-| kinchg | rows | quiescent | 1 | 4 |
-| kinchg | rows | powerdown | 3 | 4 |
-| kinchg | rows | buffer | 3 | 1 |
-| kinchg | all | | 280 | 5092 |
-| kinchg_core | rows | core | 90 | 368 |
-| kinchg_core | all | | 90 | 368 |
+The budget is not met on every run. `.ci/run` on a clean clone of commit dd2ebda later the same day (09:59 to
+11:10 UTC, after the machine had been restarted), with the benches and circuits of 28d1615 and every figure of the
+results table the same (SIGNOFF PASS), ran `make test` in 71 minutes and 131.7 core-minutes (user 7791 s, system
+113 s). Each bench of more than 60 core-seconds took 1.2 to 1.8 times its core-seconds of 28d1615's run (the table
+below). The machine's speed moved within that session: the float deck at tt, run alone twice in a row afterwards,
+took 30.8 s and then 24.2 s of user time, and a fixed Python loop took 2.76 s and, some minutes later, 1.92 s. The
+cost stands in `signoff/pending` (signoff_cost) with both readings.
+
+| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, dd2ebda |
+|---|---|---|---|---|---|
+| kinchg | rows | float | 93 | 1415 | 2215 |
+| kinchg | rows | current | 90 | 714 | 1261 |
+| kinchg | fault kc_track_tap_unit | track | 3 | 667 | 1045 |
+| kinchg | rows | wakeup | 3 | 549 | 860 |
+| kinchg | rows | track | 3 | 415 | 592 |
+| kinchg | rows | collapse | 3 | 291 | 481 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 376 |
+| kinchg | rows | agree | 3 | 177 | 269 |
+| kinchg | rows | detector | 30 | 164 | 266 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 234 |
+| kinchg | rows | efficiency | 3 | 141 | 236 |
+| kinchg | rows | charge | 3 | 85 | 111 |
+| kinchg | rows | loop | 3 | 64 | 102 |
+| kinchg | rows | drain | 3 | 5 | 5 |
+| kinchg | rows | quiescent | 1 | 4 | 5 |
+| kinchg | rows | powerdown | 3 | 4 | 5 |
+| kinchg | rows | buffer | 3 | 1 | 1 |
+| kinchg | all | | 280 | 5092 | 8068 |
+| kinchg_core | rows | core | 90 | 368 | 446 |
+| kinchg_core | all | | 90 | 368 | 446 |
 
 The run folders sum to 5460 s (91 minutes), more than `time make test` counts, so their spans hold some time
 that was not CPU time; where it went was not measured.

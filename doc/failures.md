@@ -278,6 +278,11 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   (signoff sim); detector trips 2.9958 and 3.0400 V in both;
   quiescent 33.059 and 33.058 uA; reverse current 2.5884 uA in both, the EN pulse 338.48 and 338.30 uA. The CI
   run of cc7fc4c then took 86.4 core-minutes and that of 28d1615 84.7 (README cost table).
+  Not held on every run: the CI run of dd2ebda, the same benches and circuits as 28d1615 and the same figures,
+  took 131.7 core-minutes after the machine had been restarted, each bench of more than 60 core-seconds 1.2 to
+  1.8 times its earlier cost. The float deck at tt, run alone twice in a row after it, took 30.8 and 24.2 s of
+  user time, so this machine's speed moves by about a quarter from one minute to the next, and 84.7
+  core-minutes leaves no room for that. Not mended in that session; the cost stands in signoff/pending.
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
