@@ -283,6 +283,12 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   1.8 times its earlier cost. The float deck at tt, run alone twice in a row after it, took 30.8 and 24.2 s of
   user time, so this machine's speed moves by about a quarter from one minute to the next, and 84.7
   core-minutes leaves no room for that. Not mended in that session; the cost stands in signoff/pending.
+  Attempt 5, not kept: kc_chain's x100 mirror is 200 unit instances, 200 of the 651 transistors that every run
+  evaluates. Drawn as two devices of mult = 100 in a copy of the float deck's netlist (tt, nominal devices, the
+  options as signoff runs them), the load time per Newton iteration fell from 1.32 to 1.05 ms, but the run took
+  12 163 iterations and 784 rejected time points against 9691 and 560, and 22.9 s of CPU against 24.4 s; the
+  figures moved by a time step's worth (float 4.20271 to 4.20277 V, shift 1.045 to 0.987 mV, end of charge
+  0.18589 to 0.18509 mA), and every sampled figure would have been drawn afresh. The schematic was not changed.
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
