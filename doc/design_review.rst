@@ -236,7 +236,8 @@ and the change only (C1 to C3, numbered on their own for this change).
      - Benches shortened; the float, current, detector and quiescent benches start awake from an operating
        point held at the awake states; those and the collapse bench at reltol 1e-4; one efficiency run per
        corner; two signoff jobs. Met: 84.7 core-minutes in the CI run of 28d1615; not met: 131.7
-       core-minutes in the CI run of dd2ebda, the same benches on the same machine after a restart (pending).
+       core-minutes in the CI run of dd2ebda and 128.2 in that of 319fa03, the same benches on the same
+       machine after a restart (pending).
      - `time make test` in the README's cost table
    * - R22
      - kc_track's 3 uA budget is below its own 1 Mohm load.

@@ -340,8 +340,10 @@ The budget is not met on every run. `.ci/run` on a clean clone of commit dd2ebda
 results table the same (SIGNOFF PASS), ran `make test` in 71 minutes and 131.7 core-minutes (user 7791 s, system
 113 s). Each bench of more than 60 core-seconds took 1.2 to 1.8 times its core-seconds of 28d1615's run (the table
 below). The machine's speed moved within that session: the float deck at tt, run alone twice in a row afterwards,
-took 30.8 s and then 24.2 s of user time, and a fixed Python loop took 2.76 s and, some minutes later, 1.92 s. The
-cost stands in `signoff/pending` (signoff_cost) with both readings.
+took 30.8 s and then 24.2 s of user time, and a fixed Python loop took 2.76 s and, some minutes later, 1.92 s.
+`.ci/run` on a clean clone of commit 319fa03 (12:08 to 13:16 UTC, documents changed only) read 128.2 core-minutes
+(user 7587 s, system 107 s) with every figure again the same. The cost stands in `signoff/pending` (signoff_cost)
+with these readings.
 
 | configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, dd2ebda |
 |---|---|---|---|---|---|
