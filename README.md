@@ -57,49 +57,6 @@ listed under "Building and testing".
 kc_track and kc_uvlo are instantiated after every other block. ngspice draws the fixed-seed mismatch in netlist
 order, so new devices anywhere earlier would have drawn every sampled row afresh (doc/failures.md).
 
-## Pins
-
-| pin | range | function |
-|---|---|---|
-| VIN | V_T to 5.5 V, 0 V with the link off | supply |
-| BAT | 2.5 to 4.2 V | cell |
-| VSS | 0 V | ground and substrate |
-| VBG | 1.2 V | reference input |
-| IBIAS | 100 nA into the pin | bias input |
-| PD | 0/VIN | high for power-down |
-| CHEN | 0/VIN | high to charge |
-| EOC | 0/VIN | high at end of charge, in power-down and while not yet decided |
-| TRK | 0/BAT | high in trickle and whenever the detector is off |
-| VSET | V_T/2 with EN high, VSS with EN low | target for the link's regulator, which doubles it and treats below 1.25 V as no target; load up to 1 Mohm in parallel with 10 pF |
-
-## Tracking mode
-
-The link's regulator sets VIN to 2 VSET, so VIN follows V_T = max(BAT + V_HR, V_FLOOR). V_HR is 0.45 V at tt. It
-is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and 0.41 V at
-ff, 70 C (kc_track's block runs in the agree bench of the CI run of 28d1615). V_FLOOR is 3.8 V, a resistor ratio times VBG,
-0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against
-3.615 V at ff, block runs). It is set where the core's bias input and the kc_bias sinks keep their headroom at ss,
-0 C, so the bias input was not rebuilt for a lower one. The cell-referred UVLO lets EN rise once VIN is 0.235 V
-above the cell (0.152 V falling) and above the 3.62 V floor (3.56 V falling). V_OK is the same kind of I x R term
-as V_HR, so the two move together. Tracking uses about 0.4 V of headroom (0.39 to 0.47 V of VIN - BAT at end of
-charge on the float bench), above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
-
-VSET is half the target, so kc_track's output sits far below VIN and the loop cannot chase its own dropout.
-While EN is low VSET is at VSS, the regulator passes the link unregulated, and the charger wakes at the link's
-voltage as it always did. A VIN sag below BAT + V_OK is a fresh wake-up, so ARM is cleared as before.
-
-The benches model the regulator outside the macro (benches/regulator.inc): the 5.0 V link behind 5 ohm, whose
-open-circuit value follows 2 V(VSET) with a 200 us first-order lag while VSET is above 1.25 V, never above the
-link. The float and current benches carry a tracked case after their fixed-VIN case in the same run, and the
-track bench holds the loop closed for 5 ms at each of four cells and after end of charge.
-
-![tracking bench at tt](doc/track.png)
-
-VIN, 2 VSET, the cell and the charge current on the track bench at tt (transistors, extracted kc_core, other
-blocks schematic, nominal devices), made by `make plots` at commit 28d1615 with `doc/plot_track.py`. Each
-wake-up starts at the link's 5.0 V; once EN and VSET rise the regulator pulls VIN down to V_T (the 3.8 V floor
-for the 2.5 and 2.8 V cells, BAT + V_HR above it), and the charge current does not move when it does.
-
 ## Results
 
 Transistor and model figures come from the whole `signoff run` of both configurations that `.ci/run` made on a
@@ -177,6 +134,49 @@ corners (sigma 2.7 to 3.0 mV).
 On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
 6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which
 include that offset, are met with 11 mV or more to spare.
+
+## Pins
+
+| pin | range | function |
+|---|---|---|
+| VIN | V_T to 5.5 V, 0 V with the link off | supply |
+| BAT | 2.5 to 4.2 V | cell |
+| VSS | 0 V | ground and substrate |
+| VBG | 1.2 V | reference input |
+| IBIAS | 100 nA into the pin | bias input |
+| PD | 0/VIN | high for power-down |
+| CHEN | 0/VIN | high to charge |
+| EOC | 0/VIN | high at end of charge, in power-down and while not yet decided |
+| TRK | 0/BAT | high in trickle and whenever the detector is off |
+| VSET | V_T/2 with EN high, VSS with EN low | target for the link's regulator, which doubles it and treats below 1.25 V as no target; load up to 1 Mohm in parallel with 10 pF |
+
+## Tracking mode
+
+The link's regulator sets VIN to 2 VSET, so VIN follows V_T = max(BAT + V_HR, V_FLOOR). V_HR is 0.45 V at tt. It
+is 50 nA times a res_high_po resistance, so it moves with the resistor corner, to 0.48 V at ss, 0 C and 0.41 V at
+ff, 70 C (kc_track's block runs in the agree bench of the CI run of 28d1615). V_FLOOR is 3.8 V, a resistor ratio times VBG,
+0.20 V above the floor's rising trip (3.815 against 3.617 V at tt; 3.812 against 3.617 V at ss and 3.821 against
+3.615 V at ff, block runs). It is set where the core's bias input and the kc_bias sinks keep their headroom at ss,
+0 C, so the bias input was not rebuilt for a lower one. The cell-referred UVLO lets EN rise once VIN is 0.235 V
+above the cell (0.152 V falling) and above the 3.62 V floor (3.56 V falling). V_OK is the same kind of I x R term
+as V_HR, so the two move together. Tracking uses about 0.4 V of headroom (0.39 to 0.47 V of VIN - BAT at end of
+charge on the float bench), above the chain's 0.1 to 0.2 V cut-off and V_OK's falling trip at every corner.
+
+VSET is half the target, so kc_track's output sits far below VIN and the loop cannot chase its own dropout.
+While EN is low VSET is at VSS, the regulator passes the link unregulated, and the charger wakes at the link's
+voltage as it always did. A VIN sag below BAT + V_OK is a fresh wake-up, so ARM is cleared as before.
+
+The benches model the regulator outside the macro (benches/regulator.inc): the 5.0 V link behind 5 ohm, whose
+open-circuit value follows 2 V(VSET) with a 200 us first-order lag while VSET is above 1.25 V, never above the
+link. The float and current benches carry a tracked case after their fixed-VIN case in the same run, and the
+track bench holds the loop closed for 5 ms at each of four cells and after end of charge.
+
+![tracking bench at tt](doc/track.png)
+
+VIN, 2 VSET, the cell and the charge current on the track bench at tt (transistors, extracted kc_core, other
+blocks schematic, nominal devices), made by `make plots` at commit 28d1615 with `doc/plot_track.py`. Each
+wake-up starts at the link's 5.0 V; once EN and VSET rise the regulator pulls VIN down to V_T (the 3.8 V floor
+for the 2.5 and 2.8 V cells, BAT + V_HR above it), and the charge current does not move when it does.
 
 ## Behavioural model
 
@@ -345,31 +345,33 @@ took 30.8 s and then 24.2 s of user time, and a fixed Python loop took 2.76 s an
 (user 7587 s, system 107 s) with every figure again the same. The cost stands in `signoff/pending` (signoff_cost)
 with these readings.
 
-| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, dd2ebda |
-|---|---|---|---|---|---|
-| kinchg | rows | float | 93 | 1415 | 2215 |
-| kinchg | rows | current | 90 | 714 | 1261 |
-| kinchg | fault kc_track_tap_unit | track | 3 | 667 | 1045 |
-| kinchg | rows | wakeup | 3 | 549 | 860 |
-| kinchg | rows | track | 3 | 415 | 592 |
-| kinchg | rows | collapse | 3 | 291 | 481 |
-| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 376 |
-| kinchg | rows | agree | 3 | 177 | 269 |
-| kinchg | rows | detector | 30 | 164 | 266 |
-| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 234 |
-| kinchg | rows | efficiency | 3 | 141 | 236 |
-| kinchg | rows | charge | 3 | 85 | 111 |
-| kinchg | rows | loop | 3 | 64 | 102 |
-| kinchg | rows | drain | 3 | 5 | 5 |
-| kinchg | rows | quiescent | 1 | 4 | 5 |
-| kinchg | rows | powerdown | 3 | 4 | 5 |
-| kinchg | rows | buffer | 3 | 1 | 1 |
-| kinchg | all | | 280 | 5092 | 8068 |
-| kinchg_core | rows | core | 90 | 368 | 446 |
-| kinchg_core | all | | 90 | 368 | 446 |
+| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, dd2ebda | core-seconds, 319fa03 |
+|---|---|---|---|---|---|---|
+| kinchg | rows | float | 93 | 1415 | 2215 | 2312 |
+| kinchg | rows | current | 90 | 714 | 1261 | 1210 |
+| kinchg | fault kc_track_tap_unit | track | 3 | 667 | 1045 | 803 |
+| kinchg | rows | wakeup | 3 | 549 | 860 | 841 |
+| kinchg | rows | track | 3 | 415 | 592 | 659 |
+| kinchg | rows | collapse | 3 | 291 | 481 | 548 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 376 | 316 |
+| kinchg | rows | agree | 3 | 177 | 269 | 247 |
+| kinchg | rows | detector | 30 | 164 | 266 | 279 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 234 | 200 |
+| kinchg | rows | efficiency | 3 | 141 | 236 | 212 |
+| kinchg | rows | charge | 3 | 85 | 111 | 105 |
+| kinchg | rows | loop | 3 | 64 | 102 | 93 |
+| kinchg | rows | drain | 3 | 5 | 5 | 6 |
+| kinchg | rows | quiescent | 1 | 4 | 5 | 5 |
+| kinchg | rows | powerdown | 3 | 4 | 5 | 5 |
+| kinchg | rows | buffer | 3 | 1 | 1 | 1 |
+| kinchg | all | | 280 | 5092 | 8068 | 7841 |
+| kinchg_core | rows | core | 90 | 368 | 446 | 347 |
+| kinchg_core | all | | 90 | 368 | 446 | 347 |
+| `make test` (user plus system, from `time`) | | | | 5084 | 7904 | 7694 |
 
-The run folders sum to 5460 s (91 minutes), more than `time make test` counts, so their spans hold some time
-that was not CPU time; where it went was not measured.
+In each run the run folders sum to more than `time make test` counts (5460 against 5084 s for 28d1615, 8514
+against 7904 s for dd2ebda, 8188 against 7694 s for 319fa03), so their spans hold some time that was not CPU
+time; where it went was not measured.
 The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
 last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU time;
 where other work shares the machine it also counts waiting, and reads high; `time make test` also
