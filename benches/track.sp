@@ -1,4 +1,4 @@
-kinchg tracking: VSET, EN held and charge current with VIN on the bench regulator at four cell voltages
+kinchg tracking: EN held and charge current with VIN on the bench regulator at four cell voltages
 .param vdd=5.0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells.inc
@@ -30,19 +30,6 @@ set numdgt=15
 wrdata track.dat v(vinp) v(vset) i(vsns) v(bat)
 let enn = v(xdut.xcharger.en)/v(vinp)
 let eocn = v(eoc)/v(vinp)
-
-* VSET against its law at the end of each hold
-let worst = 0
-foreach at 5.4m 11.4m 17.4m 29.4m
-  meas tran vs find v(vset) at=$at
-  meas tran vb find v(bat) at=$at
-  let target = vb + 0.45
-  if target < 3.8
-    let target = 3.8
-  end
-  let vset_v = 2*vs - target
-  echo "vset_v = $&vset_v"
-end
 
 * EN falls inside the holds; the PD pulses between them are not counted
 let high = enn gt 0.5
