@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout model charge test pytest plots clean crossings nodesets
+.PHONY: all netlists layout model charge test pytest plots clean crossings
 
 all: charge
 
@@ -49,16 +49,6 @@ test: netlists layout model pytest
 
 clean:
 	rm -rf build spec
-
-# Initial guesses for the operating points of the benches that start awake (benches/nodeset/*.inc, committed with
-# their generator): each bench's deck at tt, ss and ff, cut to its operating point. Rerun after a circuit change;
-# a stale file costs only time.
-NODESET_BENCHES := float current detector quiescent vset
-nodesets: netlists layout model
-	rm -rf build/nodeset
-	signoff sim signoff/kinchg.toml $(NODESET_BENCHES) --corner tt,ss,ff --samples 0 -j 4 --out build/nodeset \
-	    > build/nodeset.log 2>&1 || { tail -20 build/nodeset.log; exit 1; }
-	python3 benches/nodeset.py build/nodeset $(NODESET_BENCHES)
 
 # Datasheet plots, each from its own tt run under build/plots (needs matplotlib). doc/charge.png and
 # doc/profiles.png read the charge bench's tt run, doc/kc_core.png is build/layout/kc_core.gds drawn by KLayout.

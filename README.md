@@ -25,7 +25,7 @@ The datasheet for a designer integrating the macro is [doc/datasheet.md](doc/dat
       ┌───────────────┬──────────────────┬──────────────────────────────┐
       │               │                  │                              │
  IBIAS ──► kc_bias    │  kc_refbuf       │  kc_core                     │  kc_chain
- PD    ──►  IBIAS     │  kc_opamp +      │  OTA, 11:9 pair in weak      │  x100 mirror ─► x200 pass PMOS ──► BAT
+ PD    ──►  IBIAS     │  kc_opamp +      │  OTA, 11:9 pair in weak      │  x100 mirror ─► x208 pass PMOS ──► BAT
  CHEN  ──►  mirror,   │  kc_rdiv 5:2     │  inversion, trickle steal,   │  cut-off (EOC, CHG, EN,
  VBG   ──►  UVLO      │  V_REF = 4.2 V ──┼─► end-of-charge comparator, ┼─ VIN < BAT + 0.1 V)
             floor, EN,│                  │  ARM latch, output diode ────┼─► well selector: WELL = max(VIN, BAT)
@@ -48,7 +48,7 @@ listed under "Building and testing".
 | kc_opamp | two-stage Miller op-amp, NMOS pair at 1.2 V, output to VIN - 0.2 V, off with its output at VSS in power-down | xschem/kc_opamp.sch |
 | kc_rdiv | 5:2 divider of 7 res_high_po units (W = 2 um, 127 kohm each) with dummies | xschem/kc_rdiv.sch |
 | kc_core | OTA with the 11:9 pair, trickle steal (9 units beside the 1-unit tail reference), folded cascode, output diode with follower, end-of-charge current comparator (I_T/10 to fire, I_T/2 to release once ARM is set) read by an NMOS threshold stage and a Schmitt stage, ARM latch (set by the first fall of EOC after EN, cleared by EN) | xschem/kc_core.sch, drawn by layout/kc_core.tcl |
-| kc_chain | x100 mirror, cut-off, pass mirror x208 at L = 5 um, well selector | xschem/kc_chain.sch |
+| kc_chain | x100 mirror, cut-off, pass mirror x208 at L = 5 um, well selector; each group of parallel units is one device of mult = N (the mirror's 100 units, the pass device's 8 devices of 26 fingers, the bias and hysteresis units) | xschem/kc_chain.sch |
 | kc_det | 3 V detector from BAT through a header on EN, 3:2 divider of 600 kohm units against VBG, TRK high when off | xschem/kc_det.sch |
 | kc_track | VSET: a 13:6 cell divider with 50 nA injected at its tap (V_HR = I x R), an amplifier whose + side is the tap and VBG in parallel (the larger wins) and whose feedback divider is 7:12, so V_FLOOR = 2 VBG 19/12 = 3.8 V; off with VSET at VSS while EN is low | xschem/kc_track.sch |
 | kc_uvlo | VIN against BAT + V_OK: a PMOS diode from BAT against a matched PMOS fed from VIN through R_OK (V_OK = 100 nA x R_OK, 0.235 V rising, 0.152 V falling), read by a threshold stage and a start-up delay, pulling UTAP to VSS while VIN is not above BAT + V_OK | xschem/kc_uvlo.sch |
@@ -168,8 +168,9 @@ voltage as it always did. A VIN sag below BAT + V_OK is a fresh wake-up, so ARM 
 
 The benches model the regulator outside the macro (benches/regulator.inc): the 5.0 V link behind 5 ohm, whose
 open-circuit value follows 2 V(VSET) with a 200 us first-order lag while VSET is above 1.25 V, never above the
-link. The float and current benches carry a tracked case after their fixed-VIN case in the same run, and the
-track bench holds the loop closed for 5 ms at each of four cells and after end of charge.
+link. The float and current benches carry a tracked case after their fixed-VIN case in the same run, the
+track bench holds the loop closed for 5 ms at each of four cells and after end of charge, and the vset bench
+reads the VSET law with the loop closed at 4.2, 3.7, 2.8 and 2.5 V, stepping the cell down from an awake start.
 
 ![tracking bench at tt](doc/track.png)
 
@@ -248,7 +249,7 @@ constant current, 3.3 h of constant voltage).
 |---|---|---|
 | tests/faults/kc_det_divider_unit.patch | R1 of the detector divider at L = 1485 um for 1845 um, so the falling trip moves to 2.88 V (a model figure, vdet_fall) | detector row |
 | tests/faults/kc_bias_core_copy.patch | the core's bias copy with one unit's source on VSS, so I_T reads 216 nA (a model figure, it_a) | function row (the whole charge; it reruns 3 runs where the cc row would rerun 30) |
-| tests/faults/kc_track_tap_unit.patch | the tap of kc_track's cell divider wired one unit too high (12 units above it, 7 below) | vset row |
+| tests/faults/kc_track_tap_unit.patch | the tap of kc_track's cell divider wired one unit too high (12 units above it, 7 below) | vset row (the vset bench) |
 | tests/faults/kc_core_pair_unit.patch | one BATS-side pair unit wired to REF in the layout script | LVS of kc_core |
 
 Faults in the kc_core schematic would change no figure, because every row simulates the extracted core, so
@@ -389,12 +390,12 @@ pins as the chip sees them: the cell is a source behind 2 ohm, VBG comes through
 takes a 1 uF cell from 2.8 V through all four phases and `benches/phases.py` counts the phases that hold.
 
 The wake-up, charge, collapse, track and loop benches wake the charger from PD, since a wake-up is what they
-judge. The float, current, detector and quiescent benches start awake instead, from an operating point with PD
-low and the cell where the charger has one state (4.10, 2.8, 3.1 and 3.7 V): `.ic` holds EOC, TRK, EN, ENB, CHG
-and the ARM latch at their awake states while ngspice finds that point and releases them when the transient
-starts, because without them the operating point fell back to a transient one in most runs. Those four benches
-and the collapse bench run at reltol 1e-4, the others at the configuration's 1e-5; the wake-up and track benches
-must stay at 1e-5, because their restart at 4.18 V ends with EOC high at 1e-4 (doc/failures.md).
+judge. The float, current, detector, quiescent and vset benches start awake instead, from an operating point with
+PD low and the cell where the charger has one state (4.10, 2.8, 3.1, 3.7 and 4.2 V): `.ic` holds EOC, TRK, EN,
+ENB, CHG and the ARM latch at their awake states while ngspice finds that point and releases them when the
+transient starts, because without them the operating point fell back to a transient one in most runs. Those
+five benches and the collapse bench run at reltol 1e-4, the others at the configuration's 1e-5; the wake-up and
+track benches must stay at 1e-5, because their restart at 4.18 V ends with EOC high at 1e-4 (doc/failures.md).
 
 ![charge bench at tt](doc/charge.png)
 

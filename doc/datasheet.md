@@ -78,7 +78,7 @@ behind 5 ohm, following 2 V(VSET) with a 200 us lag).
 | restart current | wake-up, 40 us VIN sag and 5 us PD pulse at 4.18 V; wake-up at 4.195 V | 0.595 | 0.610 | 0.627 | mA | transistors, wakeup bench (4.195 V: 0.314 to 0.349 mA) |
 | charge loop phase margin | float point, R_S 0.5 and 5 ohm, 4.7 uF and 75 F | 89.7 | 89.7 | 90.0 | deg | transistors, loop bench |
 | reference buffer phase margin | with its divider and load | 70.4 | 74.5 | 78.7 | deg | transistors, buffer bench |
-| VSET error | 2 VSET - max(BAT + 0.45 V, 3.8 V), cells 2.5, 2.8, 3.7 and 4.2 V, nominal devices | -51 | | 39 | mV | transistors, track bench (tt -9.7 to 9.1 mV) |
+| VSET error | 2 VSET - max(BAT + 0.45 V, 3.8 V), cells 2.5, 2.8, 3.7 and 4.2 V, nominal devices | -51 | | 39 | mV | transistors, vset bench (tt -9.7 to 9.1 mV) |
 | V_HR | VSET law above the floor, nominal devices | 0.411 | 0.446 | 0.480 | V | kc_track block runs (agree bench; ff, tt, ss) |
 | V_FLOOR | VSET law below the floor, nominal devices | 3.812 | 3.815 | 3.821 | V | kc_track block runs (agree bench) |
 | constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.832 | 2.021 | 2.194 | mA | transistors, current bench |

@@ -289,6 +289,32 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   12 163 iterations and 784 rejected time points against 9691 and 560, and 22.9 s of CPU against 24.4 s; the
   figures moved by a time step's worth (float 4.20271 to 4.20277 V, shift 1.045 to 0.987 mV, end of charge
   0.18589 to 0.18509 mA), and every sampled figure would have been drawn afresh. The schematic was not changed.
+  Attempt 6, which holds (commit b14be3c). Where a run's time goes, from ngspice's rusage on the float deck at
+  tt (nominal devices, signoff's start-up file): about 1.3 s reading and expanding the netlist, 2.4 s for the
+  operating point (about 860 Newton iterations: direct Newton fails and dynamic gmin stepping finishes it), and
+  16 s of transient, in which the five EOC edges take about 1650 of the 2057 time points, each edge resolved in
+  steps of a few picoseconds over about 10 ns. The 10 us largest step makes only about 690 of the points: 25 us
+  gained nothing and 50 us brought a fourth EOC edge. Three changes were kept. (1) The vset row read the track
+  bench, so the kc_track fault reran that bench's 29.5 ms at reltol 1e-5 at every corner (667 core-seconds in the
+  CI run of 28d1615). The vset row now reads a bench of its own, which starts awake at 4.2 V with the regulator
+  closed and steps the cell down to 3.7, 2.8 and 2.5 V (down, so that VIN, lagging, never comes nearer the cell
+  than V_T), and the fault reruns its three short runs. At tt it reads -9.757, 9.063, 8.772 and 3.892 mV at 4.2,
+  3.7, 2.8 and 2.5 V against the track bench's -9.745, 9.080, 8.778 and 3.898 mV (at most 0.017 mV apart); at ss
+  3.242 to 39.059 mV and at ff -51.079 to 11.36 mV, the track bench's ranges in the CI run of 28d1615 (3.2 to 39.1
+  and -51.1 to 11.4 mV); with the fault it reads up to 0.764 V at ss. (2) The five benches that start awake now
+  start Newton from a generated guess, the operating point of the same deck at ss, tt and ff as .nodeset cards
+  quadratic in vdd (benches/nodeset.py, `make nodesets`). Their operating point then takes about 8 iterations
+  instead of 860 to 1300, on nominal devices and on mismatch samples alike (ff and ss samples 1 and 2 of the
+  float bench: 124 or 125 iterations for the operating point and the first transient steps), about 2.5 s less
+  per run. A guess from tt alone did not help at ss (1297 iterations), hence one per corner. (3) The current
+  bench reads trickle from 160 us instead of 560 us (its awake operating point is trickle's settled state, 0.20878
+  mA from 10 us on) and takes 10 us largest steps instead of 5 us; its nominal tt run took 8.7 s against 10.4 s.
+  Figures before (benches of b654e77, as in 28d1615) and after, nominal devices, signoff sim: float, detector and
+  quiescent at tt, ss and ff the same to five digits except re-arm 49.323 to 49.368 mV at tt and 45.202 to
+  45.158 mV at ss (its ramp moves 0.8 mV in a 10 us step), end of charge 0.176739 to 0.176747 mA at ss and
+  tracked end of charge 0.181782 to 0.181775 mA at tt; current, trickle and the tracked currents the same to five
+  digits at tt, ss and ff except the tracked current at 4.0 V, 1.95941 to 1.95939 mA at tt and 1.92433 to 1.92427
+  mA at ff, and at 3.1 V at ss, 2.01615 to 2.01613 mA.
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
