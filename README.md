@@ -55,12 +55,15 @@ listed under "Building and testing".
 | kc_refbuf, kc_charger, kinchg | the levels above the leaves | spice/ |
 
 kc_track and kc_uvlo are instantiated after every other block. ngspice draws the fixed-seed mismatch in netlist
-order, so new devices anywhere earlier would have drawn every sampled row afresh (doc/failures.md).
+order, so new devices anywhere earlier would have drawn every sampled row afresh (doc/failures.md). Drawing
+kc_chain's parallel units as devices of mult = N (commit c6eff0a, for the sign-off's cost) did draw the samples of
+kc_chain and of the blocks after it afresh; the kit scales a device's mismatch by 1/sqrt(mult), as for N units,
+and the results below are from a run after it.
 
 ## Results
 
 Transistor and model figures come from the whole `signoff run` of both configurations that `.ci/run` made on a
-clean clone of commit 28d1615 on 2026-12-24 (08:05 to 08:55 UTC, spec/values.csv and the run logs of that run).
+clean clone of commit c6eff0a on 2026-12-24 (17:00 to 17:44 UTC, spec/values.csv and the run logs of that run).
 kinchg ended in SIGNOFF PASS (38 of 38 spec items, the stretch row wakeup_time missed and printed, all three
 circuit faults caught) and kinchg_core in SIGNOFF OPEN on core_offset. Every transistor row simulates the
 extracted kc_core (capacitance only) with the schematics of the other blocks. Sampled rows give the range over
@@ -72,15 +75,15 @@ core and the schematics at that corner. Rows marked pending stand in `signoff/pe
 |---|---|---|---|---|
 | float | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.199 to 4.208 V | 4.201 to 4.212 V |
 | float_3sigma (own) | 4.175 to 4.225 V | mean 4.2020 V, sigma 2.7 mV | 4.2016 V, 2.6 mV | 4.2047 V, 2.9 mV |
-| float_ramp | at most 2 mV | 1.05 mV | 1.04 mV | 0.96 mV |
-| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.890 to 2.248 mA | 1.876 to 2.230 mA | 1.874 to 2.246 mA |
-| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.984, sigma 0.064 mA | 1.969, 0.066 mA | 1.965, 0.060 mA |
-| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 2.068, sigma 0.067 mA | 2.045, 0.068 mA | 2.077, 0.063 mA |
-| trickle | 0.15 to 0.25 mA | 0.189 to 0.236 mA | 0.185 to 0.234 mA | 0.191 to 0.237 mA |
-| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.2075, sigma 0.0106 mA | 0.2040, 0.0108 mA | 0.2099, 0.0101 mA |
-| detector | 2.94 to 3.06 V | 2.992 to 3.000 V | 2.992 to 3.000 V | 2.992 to 3.000 V |
-| eoc | 0.14 to 0.26 mA | 0.164 to 0.201 mA | 0.156 to 0.192 mA | 0.175 to 0.210 mA |
-| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1863, sigma 0.0087 mA | 0.1778, 0.0086 mA | 0.1962, 0.0084 mA |
+| float_ramp | at most 2 mV | 0.99 mV | 1.04 mV | 0.96 mV |
+| cc (3.1, 3.55, 4.0 V) | 1.7 to 2.3 mA | 1.854 to 2.230 mA | 1.838 to 2.212 mA | 1.840 to 2.229 mA |
+| cc_min_3sigma (own) | 1.7 to 2.3 mA | mean 1.982, sigma 0.065 mA | 1.967, 0.067 mA | 1.963, 0.061 mA |
+| cc_max_3sigma (own) | 1.7 to 2.3 mA | mean 2.066, sigma 0.067 mA | 2.043, 0.069 mA | 2.075, 0.064 mA |
+| trickle | 0.15 to 0.25 mA | 0.180 to 0.232 mA | 0.176 to 0.229 mA | 0.183 to 0.232 mA |
+| trickle_3sigma (own) | 0.15 to 0.25 mA | mean 0.2070, sigma 0.0106 mA | 0.2034, 0.0109 mA | 0.2093, 0.0100 mA |
+| detector | 2.94 to 3.06 V | 2.993 to 2.999 V | 2.993 to 2.999 V | 2.992 to 2.999 V |
+| eoc | 0.14 to 0.26 mA | 0.162 to 0.203 mA | 0.154 to 0.195 mA | 0.173 to 0.213 mA |
+| eoc_3sigma (own) | 0.14 to 0.26 mA | mean 0.1858, sigma 0.0087 mA | 0.1773, 0.0087 mA | 0.1957, 0.0085 mA |
 | eoc_off | at most 1 uA | 0 uA | 0 uA | 0 uA |
 | eoc_edges (own) | exactly 3 | 3 in every sample | 3 | 3 |
 | drain | at most 2 uA | 0.12 nA | 0.11 nA | 0.36 nA |
@@ -92,7 +95,7 @@ core and the schematics at that corner. Rows marked pending stand in `signoff/pe
 | buffer_pm | at least 60 deg | 74.5 deg | 70.4 deg | 78.7 deg |
 | loop_pm | at least 45 deg | 89.7 deg | 90.0 deg | 89.7 deg |
 | function_tt, function | 4 phases | 4 | 4 | 4 |
-| rearm (own) | at least 15 mV | 49.3 mV | 45.2 mV | 58.2 mV |
+| rearm (own) | at least 15 mV | 49.4 mV | 45.2 mV | 58.1 mV |
 | reverse (own) | at most 3 uA | 2.59 uA | 2.24 uA | 1.78 uA |
 | collapse.en_peak_ua (printed, no limit) | | 338 uA | 319 uA | 358 uA |
 | buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
@@ -102,12 +105,12 @@ core and the schematics at that corner. Rows marked pending stand in `signoff/pe
 | track_hold (own) | no EN fall | 0 | 0 | 0 |
 | track_step (own) | -10 to 10 % | -0.013 to 0.015 % | -0.014 to 0.007 % | -0.008 to 0.034 % |
 | quiescent_track (own) | at most 60 uA at tt | 32.2 uA | | |
-| track_cc (own, 4.0, 3.55, 3.1 V) | 1.7 to 2.3 mA | 1.862 to 2.194 mA | 1.874 to 2.191 mA | 1.832 to 2.190 mA |
-| track_trickle (own) | 0.15 to 0.25 mA | 0.182 to 0.227 mA | 0.180 to 0.227 mA | 0.182 to 0.224 mA |
+| track_cc (own, 4.0, 3.55, 3.1 V) | 1.7 to 2.3 mA | 1.825 to 2.177 mA | 1.836 to 2.172 mA | 1.797 to 2.174 mA |
+| track_trickle (own) | 0.15 to 0.25 mA | 0.173 to 0.222 mA | 0.171 to 0.222 mA | 0.174 to 0.220 mA |
 | track_float (own) | 4.175 to 4.225 V | 4.199 to 4.208 V | 4.198 to 4.208 V | 4.200 to 4.210 V |
-| track_eoc (own) | 0.14 to 0.26 mA | 0.161 to 0.197 mA | 0.158 to 0.195 mA | 0.167 to 0.201 mA |
+| track_eoc (own) | 0.14 to 0.26 mA | 0.160 to 0.200 mA | 0.156 to 0.197 mA | 0.165 to 0.203 mA |
 | core_offset (kinchg_core, own) | -5.7 to 5.7 mV, 3 sigma of 30 | mean 1.46, sigma 1.64 mV, pending | 1.03, 1.54 mV | 3.72, 1.80 mV, pending |
-| model_float (model against transistors) | at most 5 mV | 1.25 mV | 1.20 mV | 1.98 mV |
+| model_float (model against transistors) | at most 5 mV | 1.31 mV | 1.20 mV | 1.98 mV |
 | model_edges (own, model, awake and after a wake-up at 4.17 V) | exactly 3 | 3 | 3 | 3 |
 | efficiency (stretch, model, LiCoO2 cell, VIN 5.0 V) | at least 72 % | 74.96 % | 75.01 % | 74.88 % |
 | efficiency of the example cell (printed) | | 69.68 % | 69.74 % | 69.61 % |
@@ -116,20 +119,21 @@ core and the schematics at that corner. Rows marked pending stand in `signoff/pe
 
 Margins, as mean and sigma over the samples. Every current row holds its mean and 3 sigma inside the limits
 at every corner. Since the pass device went from 200 to 208 fingers (doc/failures.md), the constant current sits
-about as far inside each limit: over 30 samples the lowest reading has mean minus 3 sigma 1.791, 1.771 and
-1.784 mA at tt, ss and ff (1.7 mA limit) and the highest mean plus 3 sigma 2.267, 2.249 and 2.266 mA (2.3 mA
-limit), half a sigma to spare at the top. Trickle reaches 0.176 to 0.240 mA at 3 sigma (0.15 to 0.25 mA), the
-end-of-charge current 0.152 to 0.221 mA (0.14 to 0.26 mA). Float is centred 2 to 5 mV high with a sigma of about
+about as far inside each limit: over 30 samples the lowest reading has mean minus 3 sigma 1.787, 1.767 and
+1.781 mA at tt, ss and ff (1.7 mA limit) and the highest mean plus 3 sigma 2.267, 2.249 and 2.266 mA (2.3 mA
+limit), half a sigma to spare at the top. Trickle reaches 0.171 to 0.239 mA at 3 sigma (0.15 to 0.25 mA), the
+end-of-charge current 0.151 to 0.221 mA (0.14 to 0.26 mA). Float is centred 2 to 5 mV high with a sigma of about
 3 mV. All 93 float-bench runs counted exactly 3 EOC edges.
 
 The tracked rows draw 10 samples, so their margins rest on 10. The tracked constant current reads 1 to 2.5 %
 below the fixed-VIN case because the pass device runs at V_HR less the regulator's drop, where it gives 0.975
 to 0.981 of full current (0.40 to 0.50 V of VSD, kc_chain block run, tt), and V_HR is lowest at ff, 70 C
 (0.41 V; VIN - BAT at end of charge reads 0.39 V there). The lowest of its three readings in each sample has a
-mean of 1.981, 1.996 and 1.944 mA and a sigma of 0.078, 0.081 and 0.073 mA at tt, ss and ff, so mean minus
-3 sigma is 1.746, 1.752 and 1.727 mA (it was 1.660 mA at ff with 200 fingers). The other tracked rows keep
-3 sigma: trickle 0.162 to 0.243 mA; end of charge 0.152 to 0.215 mA; float 4.1943 to 4.2129 V over the three
-corners (sigma 2.7 to 3.0 mV).
+mean of 1.973, 1.988 and 1.937 mA and a sigma of 0.081, 0.084 and 0.075 mA at tt, ss and ff, so mean minus
+3 sigma is 1.730, 1.735 and 1.712 mA (1.746, 1.752 and 1.727 mA before kc_chain's samples were drawn afresh, and
+1.660 mA at ff with 200 fingers); at ff that leaves 0.16 sigma of the 3. The other tracked rows keep 3 sigma:
+trickle 0.158 to 0.242 mA; end of charge 0.144 to 0.219 mA; float 4.1943 to 4.2129 V over the three corners
+(sigma 2.6 to 3.0 mV).
 
 On kc_core alone (signoff/kinchg_core.toml, extracted), core_offset is met at ss only: mean plus 3 sigma reads
 6.37 mV at tt and 9.12 mV at ff against a 5.7 mV share of the float budget. The whole charger's float rows, which
@@ -327,51 +331,54 @@ stands in `signoff/pending`, so kc_core is not signed off.
 ### Sign-off cost
 
 `make test` is to stay within 100 core-minutes (user plus system time) so that CI lands on a 2-core machine.
-`.ci/run` on a clean clone of commit 28d1615 on 2026-12-24 (8 cores, two signoff jobs at a time, no other
-simulation on the machine) ran `make test` in 46 minutes and 84.7 core-minutes (user 4999 s, system 85 s). The
-same run on commit cc7fc4c, before the pass device's change and with the tracked efficiency still run apart,
-took 86.4 core-minutes. The CI run of 0e06bdc, before the benches were made cheaper, took 312 core-minutes with
-four jobs on a loaded machine. What made the difference is in doc/failures.md (sign-off cost): the float,
-current, detector and quiescent benches start awake from an operating point instead of waking from PD, those
-four and the collapse bench run at reltol 1e-4, the efficiency bench charges both cells at 5.0 V and on V_T from
-one set of block runs, and two jobs run at a time.
+`.ci/run` on a clean clone of commit c6eff0a on 2026-12-24 (17:00 to 17:44 UTC, 8 cores, two signoff jobs at a
+time, no other simulation on the machine) ran `make test` in 44 minutes and 86.7 core-minutes (user 5114 s,
+system 89 s), with kinchg at SIGNOFF PASS and kinchg_core at SIGNOFF OPEN on core_offset. Three changes since
+the runs below made it cheaper (doc/failures.md, sign-off cost, attempts 6 and 7): the vset row reads a short
+bench of its own, so the kc_track fault reruns three runs of it instead of the 29.5 ms track bench; the current
+bench drops 400 us of settled trickle and takes 10 us largest steps; and kc_chain's groups of parallel units are
+each one device of mult = N, so every run of kinchg evaluates 453 transistors instead of 651.
 
-The budget is not met on every run. `.ci/run` on a clean clone of commit dd2ebda later the same day (09:59 to
-11:10 UTC, after the machine had been restarted), with the benches and circuits of 28d1615 and every figure of the
-results table the same (SIGNOFF PASS), ran `make test` in 71 minutes and 131.7 core-minutes (user 7791 s, system
-113 s). Each bench of more than 60 core-seconds took 1.2 to 1.8 times its core-seconds of 28d1615's run (the table
-below). The machine's speed moved within that session: the float deck at tt, run alone twice in a row afterwards,
-took 30.8 s and then 24.2 s of user time, and a fixed Python loop took 2.76 s and, some minutes later, 1.92 s.
-`.ci/run` on a clean clone of commit 319fa03 (12:08 to 13:16 UTC, documents changed only) read 128.2 core-minutes
-(user 7587 s, system 107 s) with every figure again the same. The cost stands in `signoff/pending` (signoff_cost)
-with these readings.
+The budget has not been met on every run of the same work, because this machine's speed moves. `.ci/run` on
+commit 28d1615 read 84.7 core-minutes (user 4999 s, system 85 s; 08:05 to 08:55 UTC), and the same benches and
+circuits read 131.7 core-minutes on dd2ebda (09:59 to 11:10 UTC, after the machine had been restarted, each bench
+of more than 60 core-seconds at 1.2 to 1.8 times its cost) and 128.2 on 319fa03 (12:08 to 13:16 UTC), every
+figure the same. The float deck at tt, run alone twice in a row, took 30.8 s and then 24.2 s of user time. The CI
+run of b14be3c (15:24 to 16:27 UTC, with the vset bench but before kc_chain's change, and with initial guesses
+for the operating point that were taken out afterwards) read 123.2 core-minutes before it stopped with SIGNOFF
+FAIL on those guesses, without kinchg_core's 90 runs; in it the wake-up bench, which no change had touched, took
+1330 core-seconds against 549 in 28d1615's run. These runs do not tell the machine's share of each difference
+from the change's: the same work has read from 84.7 to 131.7 core-minutes here today, so one reading of 86.7
+does not show that every run lands within 100. The cost stays in `signoff/pending` (signoff_cost) with these
+readings.
 
-| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, dd2ebda | core-seconds, 319fa03 |
-|---|---|---|---|---|---|---|
-| kinchg | rows | float | 93 | 1415 | 2215 | 2312 |
-| kinchg | rows | current | 90 | 714 | 1261 | 1210 |
-| kinchg | fault kc_track_tap_unit | track | 3 | 667 | 1045 | 803 |
-| kinchg | rows | wakeup | 3 | 549 | 860 | 841 |
-| kinchg | rows | track | 3 | 415 | 592 | 659 |
-| kinchg | rows | collapse | 3 | 291 | 481 | 548 |
-| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 376 | 316 |
-| kinchg | rows | agree | 3 | 177 | 269 | 247 |
-| kinchg | rows | detector | 30 | 164 | 266 | 279 |
-| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 234 | 200 |
-| kinchg | rows | efficiency | 3 | 141 | 236 | 212 |
-| kinchg | rows | charge | 3 | 85 | 111 | 105 |
-| kinchg | rows | loop | 3 | 64 | 102 | 93 |
-| kinchg | rows | drain | 3 | 5 | 5 | 6 |
-| kinchg | rows | quiescent | 1 | 4 | 5 | 5 |
-| kinchg | rows | powerdown | 3 | 4 | 5 | 5 |
-| kinchg | rows | buffer | 3 | 1 | 1 | 1 |
-| kinchg | all | | 280 | 5092 | 8068 | 7841 |
-| kinchg_core | rows | core | 90 | 368 | 446 | 347 |
-| kinchg_core | all | | 90 | 368 | 446 | 347 |
-| `make test` (user plus system, from `time`) | | | | 5084 | 7904 | 7694 |
+| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, 319fa03 | core-seconds, b14be3c | core-seconds, c6eff0a |
+|---|---|---|---|---|---|---|---|
+| kinchg | rows | float | 93 | 1415 | 2312 | 2478 | 1500 |
+| kinchg | rows | current | 90 | 714 | 1210 | 1015 | 791 |
+| kinchg | rows | wakeup | 3 | 549 | 841 | 1330 | 594 |
+| kinchg | rows | track | 3 | 415 | 659 | 684 | 440 |
+| kinchg | rows | collapse | 3 | 291 | 548 | 497 | 319 |
+| kinchg | rows | agree | 3 | 177 | 247 | 190 (failed) | 253 |
+| kinchg | rows | efficiency | 3 | 141 | 212 | 236 | 240 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 316 | 200 | 195 |
+| kinchg | rows | detector | 30 | 164 | 279 | 302 | 194 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 200 | 319 | 127 |
+| kinchg | rows | charge | 3 | 85 | 105 | 160 | 82 |
+| kinchg | rows | loop | 3 | 64 | 93 | 130 | 71 |
+| kinchg | fault kc_track_tap_unit | track (vset from b14be3c) | 3 | 667 | 803 | 7 (failed) | 29 |
+| kinchg | rows | vset | 3 | | | 22 | 20 |
+| kinchg | rows | drain | 3 | 5 | 6 | 6 | 4 |
+| kinchg | rows | quiescent | 1 | 4 | 5 | 5 | 4 |
+| kinchg | rows | powerdown | 3 | 4 | 5 | 7 | 4 |
+| kinchg | rows | buffer | 3 | 1 | 1 | 2 | 2 |
+| kinchg | all | | 280 (283 from b14be3c) | 5092 | 7841 | 7589 | 4868 |
+| kinchg_core | rows | core | 90 | 368 | 347 | not run | 425 |
+| kinchg_core | all | | 90 | 368 | 347 | not run | 425 |
+| `make test` (user plus system, from `time`) | | | | 5084 | 7694 | 7390 | 5203 |
 
-In each run the run folders sum to more than `time make test` counts (5460 against 5084 s for 28d1615, 8514
-against 7904 s for dd2ebda, 8188 against 7694 s for 319fa03), so their spans hold some time that was not CPU
+In each run the run folders sum to more than `time make test` counts (5460 against 5084 s for 28d1615, 8188
+against 7694 s for 319fa03, 5293 against 5203 s for c6eff0a), so their spans hold some time that was not CPU
 time; where it went was not measured.
 The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
 last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU time;

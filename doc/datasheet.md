@@ -46,7 +46,7 @@ float, and a top-up then starts at about half current.
 ## Electrical characteristics
 
 Transistor and model figures come from the whole `signoff run` that `.ci/run` made on a clean clone of commit
-28d1615 (2026-12-24, 08:05 to 08:55 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
+c6eff0a (2026-12-24, 17:00 to 17:44 UTC). Each of them simulates the extracted kc_core (capacitance only) with the
 schematics of the other blocks, at tt (5.0 V, 27 C), ss (4.5 V, 0 C, high passives) and ff (5.5 V, 70 C, low
 passives). Minimum and maximum are over the three corners and, where a row draws them, over 10 fixed-seed mismatch
 samples at each corner; typical is the tt value (the mean of the tt samples where there are samples). Model figures
@@ -58,14 +58,14 @@ behind 5 ohm, following 2 V(VSET) with a 200 us lag).
 |---|---|---|---|---|---|---|
 | float voltage | charge current at the end-of-charge point, cell ramp 40 mV/ms | 4.199 | 4.203 | 4.212 | V | transistors, float bench |
 | float voltage, 30 samples | mean at each corner (sigma 2.6 to 2.9 mV) | 4.2016 | 4.2020 | 4.2047 | V | transistors, float bench |
-| float shift with ramp rate | ramp rate halved | 0.96 | 1.05 | 1.05 | mV | transistors, float bench |
-| constant current | cell at 3.1, 3.55 and 4.0 V | 1.874 | 2.064 | 2.248 | mA | transistors, current bench |
-| trickle current | cell at 2.8 V | 0.185 | 0.212 | 0.237 | mA | transistors, current bench |
-| end-of-charge current | EOC rises | 0.156 | 0.187 | 0.210 | mA | transistors, float bench |
+| float shift with ramp rate | ramp rate halved | 0.96 | 0.99 | 1.04 | mV | transistors, float bench |
+| constant current | cell at 3.1, 3.55 and 4.0 V | 1.838 | 2.056 | 2.230 | mA | transistors, current bench |
+| trickle current | cell at 2.8 V | 0.176 | 0.210 | 0.232 | mA | transistors, current bench |
+| end-of-charge current | EOC rises | 0.154 | 0.185 | 0.213 | mA | transistors, float bench |
 | charge current after end of charge | | | 0 | 0 | uA | transistors, float bench |
-| re-arm | below the end-of-charge voltage | 45.2 | 49.3 | 58.2 | mV | transistors, float bench |
-| detector falling trip | TRK rises | 2.992 | 2.996 | 3.000 | V | transistors, detector bench |
-| detector rising trip | TRK falls | 3.036 | 3.040 | 3.045 | V | transistors, detector bench |
+| re-arm | below the end-of-charge voltage | 45.2 | 49.4 | 58.1 | mV | transistors, float bench |
+| detector falling trip | TRK rises | 2.992 | 2.996 | 2.999 | V | transistors, detector bench |
+| detector rising trip | TRK falls | 3.036 | 3.040 | 3.043 | V | transistors, detector bench |
 | quiescent current | VIN current minus cell current, constant current at 3.7 V | | 33.1 | | uA | transistors, quiescent bench (tt only) |
 | current from the cell, EN high | detector and kc_uvlo, cell at 3.7 V, nominal devices | 1.72 | 1.86 | 2.04 | uA | kc_det, kc_bias and kc_uvlo block runs (agree bench) |
 | VIN current in power-down | PD high, cell at 3.7 V | | 0.71 | 2.9 | nA | transistors, powerdown bench |
@@ -81,22 +81,22 @@ behind 5 ohm, following 2 V(VSET) with a 200 us lag).
 | VSET error | 2 VSET - max(BAT + 0.45 V, 3.8 V), cells 2.5, 2.8, 3.7 and 4.2 V, nominal devices | -51 | | 39 | mV | transistors, vset bench (tt -9.7 to 9.1 mV) |
 | V_HR | VSET law above the floor, nominal devices | 0.411 | 0.446 | 0.480 | V | kc_track block runs (agree bench; ff, tt, ss) |
 | V_FLOOR | VSET law below the floor, nominal devices | 3.812 | 3.815 | 3.821 | V | kc_track block runs (agree bench) |
-| constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.832 | 2.021 | 2.194 | mA | transistors, current bench |
-| trickle current, tracked | cell at 2.8 V | 0.180 | 0.204 | 0.227 | mA | transistors, current bench |
+| constant current, tracked | cell at 4.0, 3.55 and 3.1 V | 1.797 | 2.013 | 2.177 | mA | transistors, current bench |
+| trickle current, tracked | cell at 2.8 V | 0.171 | 0.201 | 0.222 | mA | transistors, current bench |
 | float voltage, tracked | as above, VIN on the regulator | 4.198 | 4.203 | 4.210 | V | transistors, float bench |
-| end-of-charge current, tracked | EOC rises | 0.158 | 0.184 | 0.201 | mA | transistors, float bench |
+| end-of-charge current, tracked | EOC rises | 0.156 | 0.182 | 0.203 | mA | transistors, float bench |
 | VIN minus BAT at end of charge, tracked | nominal devices | 0.39 | 0.43 | 0.47 | V | transistors, float bench |
 | charge current step when the regulator engages | 1 ms after VIN moves from 5.0 V to V_T, cells 3.7 and 4.18 V | -0.014 | | 0.034 | % | transistors, track bench |
 | quiescent current, tracked | constant current at 3.7 V, VIN on V_T | | 32.2 | | uA | transistors, track bench (tt only) |
-| model and transistors, float | difference, nominal devices | 1.20 | 1.25 | 1.98 | mV | agree bench, model against transistors |
+| model and transistors, float | difference, nominal devices | 1.20 | 1.31 | 1.98 | mV | agree bench, model against transistors |
 | efficiency, whole charge | 25 mAh LiCoO2 cell from empty, VIN 5.0 V | 74.88 | 74.96 | 75.01 | % | model, efficiency bench (example cell 69.61 to 69.74 %) |
 | efficiency, whole charge, tracked | 25 mAh LiCoO2 cell from empty, VIN on V_T | 87.30 | 87.92 | 88.53 | % | model, efficiency bench, track_eta_pct (example cell 85.69 to 86.56 %) |
 | charge time, whole charge | 25 mAh LiCoO2 cell from empty to end of charge, VIN 5.0 V | 14.87 | 14.98 | 15.25 | h | model, efficiency bench |
 | core area | kc_core as drawn, 82.98 x 231.87 um | | 19 241 | | um^2 | layout |
 
-The tightest margins are the constant current's top (30-sample mean plus 3 sigma of the highest reading 2.267 mA
-at tt against 2.3 mA), the tracked constant current's bottom (mean minus 3 sigma of the lowest reading 1.727 mA at
-ff over 10 samples against 1.7 mA) and the trickle current's top (0.240 mA at ff against 0.25 mA).
+The tightest margins are the tracked constant current's bottom (mean minus 3 sigma of the lowest reading 1.712 mA
+at ff over 10 samples against 1.7 mA), the constant current's top (30-sample mean plus 3 sigma of the highest
+reading 2.267 mA at tt against 2.3 mA) and the trickle current's top (0.239 mA at ff against 0.25 mA).
 
 The model's whole charge of the LiCoO2 cell at tt and VIN 5.0 V spends 1.34 h in trickle (0.74 mWh into the
 cell of 1.51 mWh from VIN), 10.80 h in constant current (80.23 of 107.92 mWh) and 3.44 h in constant voltage

@@ -289,32 +289,58 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   12 163 iterations and 784 rejected time points against 9691 and 560, and 22.9 s of CPU against 24.4 s; the
   figures moved by a time step's worth (float 4.20271 to 4.20277 V, shift 1.045 to 0.987 mV, end of charge
   0.18589 to 0.18509 mA), and every sampled figure would have been drawn afresh. The schematic was not changed.
-  Attempt 6, which holds (commit b14be3c). Where a run's time goes, from ngspice's rusage on the float deck at
+  Attempt 6 (commits b14be3c and c6eff0a). Where a run's time goes, from ngspice's rusage on the float deck at
   tt (nominal devices, signoff's start-up file): about 1.3 s reading and expanding the netlist, 2.4 s for the
   operating point (about 860 Newton iterations: direct Newton fails and dynamic gmin stepping finishes it), and
   16 s of transient, in which the five EOC edges take about 1650 of the 2057 time points, each edge resolved in
   steps of a few picoseconds over about 10 ns. The 10 us largest step makes only about 690 of the points: 25 us
-  gained nothing and 50 us brought a fourth EOC edge. Three changes were kept. (1) The vset row read the track
+  gained nothing and 50 us brought a fourth EOC edge. Two changes were kept. (1) The vset row read the track
   bench, so the kc_track fault reran that bench's 29.5 ms at reltol 1e-5 at every corner (667 core-seconds in the
   CI run of 28d1615). The vset row now reads a bench of its own, which starts awake at 4.2 V with the regulator
   closed and steps the cell down to 3.7, 2.8 and 2.5 V (down, so that VIN, lagging, never comes nearer the cell
   than V_T), and the fault reruns its three short runs. At tt it reads -9.757, 9.063, 8.772 and 3.892 mV at 4.2,
   3.7, 2.8 and 2.5 V against the track bench's -9.745, 9.080, 8.778 and 3.898 mV (at most 0.017 mV apart); at ss
   3.242 to 39.059 mV and at ff -51.079 to 11.36 mV, the track bench's ranges in the CI run of 28d1615 (3.2 to 39.1
-  and -51.1 to 11.4 mV); with the fault it reads up to 0.764 V at ss. (2) The five benches that start awake now
-  start Newton from a generated guess, the operating point of the same deck at ss, tt and ff as .nodeset cards
-  quadratic in vdd (benches/nodeset.py, `make nodesets`). Their operating point then takes about 8 iterations
-  instead of 860 to 1300, on nominal devices and on mismatch samples alike (ff and ss samples 1 and 2 of the
-  float bench: 124 or 125 iterations for the operating point and the first transient steps), about 2.5 s less
-  per run. A guess from tt alone did not help at ss (1297 iterations), hence one per corner. (3) The current
-  bench reads trickle from 160 us instead of 560 us (its awake operating point is trickle's settled state, 0.20878
-  mA from 10 us on) and takes 10 us largest steps instead of 5 us; its nominal tt run took 8.7 s against 10.4 s.
-  Figures before (benches of b654e77, as in 28d1615) and after, nominal devices, signoff sim: float, detector and
-  quiescent at tt, ss and ff the same to five digits except re-arm 49.323 to 49.368 mV at tt and 45.202 to
-  45.158 mV at ss (its ramp moves 0.8 mV in a 10 us step), end of charge 0.176739 to 0.176747 mA at ss and
-  tracked end of charge 0.181782 to 0.181775 mA at tt; current, trickle and the tracked currents the same to five
-  digits at tt, ss and ff except the tracked current at 4.0 V, 1.95941 to 1.95939 mA at tt and 1.92433 to 1.92427
-  mA at ff, and at 3.1 V at ss, 2.01615 to 2.01613 mA.
+  and -51.1 to 11.4 mV); with the fault it reads up to 0.764 V at ss. (2) The current bench reads trickle from
+  160 us instead of 560 us (its awake operating point is trickle's settled state, 0.20878 mA from 10 us on) and
+  takes 10 us largest steps instead of 5 us; its nominal tt run took 8.7 s against 10.4 s. Figures before
+  (benches of b654e77, as in 28d1615) and after, nominal devices, signoff sim: current, trickle and the tracked
+  currents the same to five digits at tt, ss and ff except the tracked current at 4.0 V, 1.95941 to 1.95939 mA at
+  tt and 1.92433 to 1.92427 mA at ff, and at 3.1 V at ss, 2.01615 to 2.01613 mA; the printed VIN at 4.0 V,
+  tracked, 4.46591 to 4.4653 V at tt.
+  Tried and taken out: initial guesses for the operating point of the benches that start awake, as .nodeset
+  cards of every named node at that point, generated from the same decks (in b14be3c). With each corner's own
+  guesses the operating point took about 8 Newton iterations instead of 860 to 1300, on nominal devices and on
+  samples (124 or 125 for the point and the first transient steps), and the figures read as before (re-arm
+  49.323 to 49.368 mV at tt and 45.202 to 45.158 mV at ss, the others within 1 in 10^4). But ngspice gave no way to pick a corner's guesses
+  in a plain deck: a value written as an expression in vdd stops the run with ".nodeset syntax error" wherever its
+  node does not exist (the CI run of b14be3c failed so in the kc_track fault's copy, whose tap node is gone, and in
+  the agree bench's model deck), and .if blocks on vdd left the kit's model parameters undefined. One set of plain
+  tt values, for the 229 nodes within 0.2 V of tt at every corner, converged directly at the three nominal corners
+  but fell back to gmin stepping in 8 of 12 samples tried (625 to 1328 iterations), so the guesses were taken out
+  in c6eff0a.
+  The CI run of b14be3c (with the nodesets, 2026-12-24 15:24 to 16:27 UTC) ended in SIGNOFF FAIL on those two
+  errors, after make test took user 7281 s + system 109 s = 123.2 core-minutes; the wake-up bench, which no change
+  touched, took 461 s at tt against 183 s in the run of 28d1615, so the machine ran slower still than in the runs
+  of dd2ebda and 319fa03.
+  Attempt 7 (commit c6eff0a): kc_chain's 290 transistor instances were mostly groups of identical parallel units
+  (the x100 mirror's 2 x 100, the pass device's 8, bias and hysteresis units of 2 to 12); each group is now one
+  device of mult = N, 59 instances in all, and every run evaluates 453 transistors instead of 651. The kit draws a
+  device's mismatch at 1/sqrt(W L mult), as for N units, so the statistics stand, but the fixed-seed samples of
+  kc_chain and of every block after it (kc_det, kc_track, kc_uvlo) are drawn afresh. On nominal devices the
+  circuit is the same: float, current, detector, quiescent and vset at tt read the same to five digits, and the
+  float deck with the mirror merged took 12.8, 13.5 and 15.4 s at tt, ss and ff against 20.7, 17.9 and 24.4 s
+  (both with those nodesets, run side by side, so both read high), with every figure the same at ss and ff and float_ramp 1.045 to
+  0.994 mV at tt. Attempt 5 had measured the opposite on one run (22.9 against 24.4 s); its iteration count
+  (12 163 against 9691) moved with the numerical path, not with the merge. The CI run of c6eff0a (2026-12-24,
+  17:00 to 17:44 UTC) ended in SIGNOFF PASS (38 of 38 spec items, 3 of 3 faults caught) with every sampled row met
+  on the new draws, and `make test` read 86.7 core-minutes (user 5114 s, system 89 s). Its rows that draw no
+  samples read as in the run of 28d1615 to the printed digits except float_ramp (1.045 to 0.987 mV at tt), re-arm
+  (49.323 to 49.372 mV at tt, 58.156 to 58.143 mV at ff) and model_float (1.25 to 1.31 mV at tt), each less than
+  the 0.8 mV that its ramp moves in a 10 us step; the new draws moved the sampled ranges by up to 0.04 mA
+  (constant current at tt, 1.890 to 1.854 mA at its bottom) and the tracked current's mean minus 3 sigma at ff
+  from 1.727 to 1.712 mA (README results). The cost still stands in signoff/pending: one run within the budget
+  does not show it for a machine whose speed has moved the same work from 84.7 to 131.7 core-minutes.
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
