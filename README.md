@@ -301,7 +301,7 @@ unit wired to REF), which LVS catches.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench, with the float, charge and track benches, once at four more
+`make crossings` runs each block's shortest bench, with the float, charge, track and vset benches, once at four more
 corners (ss at 0 C and 5.5 V, ff at 70 C and 4.5 V, and each transistor corner with the other passives), on
 nominal devices, outside CI. The results are in doc/crossings.md, from a run on the circuits and benches of
 commit ad6453c, before the pass device went from 200 to 208 fingers, so its current figures read about 4 %
