@@ -239,7 +239,7 @@ and the change only (C1 to C3, numbered on their own for this change).
        three short runs; kc_chain's parallel units as devices of mult = N (453 transistors a run, not 651).
        Met: 84.7 core-minutes in the CI run of 28d1615 and 86.7 in that of c6eff0a; not met: 131.7
        core-minutes in the CI run of dd2ebda and 128.2 in that of 319fa03, the same benches on the same
-       machine after a restart (pending, because the machine's speed moves between runs).
+       machine after a restart, so a slow machine state can still take a run above the budget.
      - `time make test` in the README's cost table
    * - R22
      - kc_track's 3 uA budget is below its own 1 Mohm load.

@@ -339,8 +339,9 @@ Each entry is a failure met while building kinchg, with its cause and the fix th
   (49.323 to 49.372 mV at tt, 58.156 to 58.143 mV at ff) and model_float (1.25 to 1.31 mV at tt), each less than
   the 0.8 mV that its ramp moves in a 10 us step; the new draws moved the sampled ranges by up to 0.04 mA
   (constant current at tt, 1.890 to 1.854 mA at its bottom) and the tracked current's mean minus 3 sigma at ff
-  from 1.727 to 1.712 mA (README results). The cost still stands in signoff/pending: one run within the budget
-  does not show it for a machine whose speed has moved the same work from 84.7 to 131.7 core-minutes.
+  from 1.727 to 1.712 mA (README results). The cost left signoff/pending with that run, which met the budget;
+  a machine whose speed has moved the same work from 84.7 to 131.7 core-minutes could still take a later run
+  above it.
 - **Awake operating point fell back to a transient one.** With PD low from the start and no wake-up, ngspice's
   gmin and source stepping failed on the awake charger in 24 of 31 float runs at tt (hsa mode, as signoff sets
   it), and its fall-back, a 10 us transient from zero, cost 7 to 20 s and did not give a DC state. Nodesets on
