@@ -263,6 +263,11 @@ and the change only (C1 to C3, numbered on their own for this change).
      - serious
      - The charge target builds the model; the README's two commands stand after the block diagram.
      - `make` from a clean clone
+   * - R26
+     - The datasheet gave the reverse-current figure for any collapse. A 10 us fall to 0 V outruns the cut-off.
+     - minor
+     - Datasheet and README name the 0.5 V/ms rate and say faster collapses fail.
+     - own row reverse at 0.5 V/ms
    * - C1
      - With VIN at 0 V the tap of kc_track's cell divider would reach VIN through the drain junction of the
        PMOS that injects I_HR, so 0.68 uA would flow from a 3.7 V cell into the VIN pin (tt).

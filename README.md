@@ -96,7 +96,7 @@ core and the schematics at that corner. Rows marked pending stand in `signoff/pe
 | loop_pm | at least 45 deg | 89.7 deg | 90.0 deg | 89.7 deg |
 | function_tt, function | 4 phases | 4 | 4 | 4 |
 | rearm (own) | at least 15 mV | 49.4 mV | 45.2 mV | 58.1 mV |
-| reverse (own) | at most 3 uA | 2.59 uA | 2.24 uA | 1.78 uA |
+| reverse (own, VIN at 0.5 V/ms) | at most 3 uA | 2.59 uA | 2.24 uA | 1.78 uA |
 | collapse.en_peak_ua (printed, no limit) | | 338 uA | 319 uA | 358 uA |
 | buffer_gain (own) | at least 80 dB | 110.3 dB | 109.2 dB | 97.9 dB |
 | restart (own, wake-up and sag at 4.18 V) | at least 0.26 mA | 0.610 mA | 0.627 mA | 0.595 mA |

@@ -71,7 +71,7 @@ behind 5 ohm, following 2 V(VSET) with a 200 us lag).
 | VIN current in power-down | PD high, cell at 3.7 V | | 0.71 | 2.9 | nA | transistors, powerdown bench |
 | cell current in power-down | PD high, cell at 3.7 V | | 13 | 31 | pA | transistors, powerdown bench |
 | cell drain with VIN at 0 V | cell at 3.7 V | | 0.12 | 0.36 | nA | transistors, drain bench |
-| reverse current | largest 100 us mean while VIN collapses or sits at 3.5 V | | 2.59 | 2.59 | uA | transistors, collapse bench |
+| reverse current | largest 100 us mean while VIN falls at 0.5 V/ms through the cell's voltage, or sits at 3.5 V | | 2.59 | 2.59 | uA | transistors, collapse bench |
 | cell current pulse at EN's rise | VIN ramping up through the UVLO, peak within 5 us of EN rising, about 20 ns wide | 319 | 338 | 358 | uA | transistors, collapse bench |
 | charge current after wake-up | PD falls, cell at 3.7 V | 2.028 | 2.055 | 2.067 | mA | transistors, wakeup bench |
 | wake-up time | PD falls to within 10 % of final current, worst of the cell at 3.7, 2.8 and 4.1 V, which is the 2.8 V trickle case (stretch target 50 us, not met) | 156 | 206 | 273 | us | transistors, wakeup bench |
@@ -121,9 +121,11 @@ and TRK goes high. PD low is an ordinary power-up. A 5 us PD pulse at 4.18 V res
 detector running, so EOC and TRK still report the cell. CHEN high closes the path again with no wake-up.
 
 **VIN dropout.** Below the floor or below BAT + V_OK the UVLO takes EN low and the charger powers down as with PD.
-When VIN falls below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell, so no current
-flows back (2.59 uA at most as a 100 us mean while VIN collapses, which is the detector's and the well selector's
-draw with the charge of EN's rise). With VIN at 0 V the cell sees 0.34 nA at most.
+When VIN falls below BAT + 0.1 V the cut-off opens and the well and the pass gate follow the cell. While VIN falls
+at 0.5 V/ms through the cell's voltage, the cell gives 2.59 uA at most as a 100 us mean, which is the detector's
+and the well selector's draw with the charge of EN's rise. A faster collapse outruns the cut-off, and this figure
+fails: with VIN falling from the supply to 0 V in 10 us, the cell feeds current back through the pass device for a
+few microseconds until the cut-off opens. With VIN at 0 V the cell sees 0.34 nA at most.
 
 **End of charge and re-arm.** EOC rises where the OTA output falls to I_T/10, which is where V_BAT = V_REF, and
 the charge path opens. The first fall of EOC after power-up arms the comparator, and from then on EOC falls
