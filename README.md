@@ -337,7 +337,10 @@ system 89 s), with kinchg at SIGNOFF PASS and kinchg_core at SIGNOFF OPEN on cor
 the runs below made it cheaper (doc/failures.md, sign-off cost, attempts 6 and 7): the vset row reads a short
 bench of its own, so the kc_track fault reruns three runs of it instead of the 29.5 ms track bench; the current
 bench drops 400 us of settled trickle and takes 10 us largest steps; and kc_chain's groups of parallel units are
-each one device of mult = N, so every run of kinchg evaluates 453 transistors instead of 651.
+each one device of mult = N, so every run of kinchg evaluates 453 transistors instead of 651. `.ci/run` on a
+clean clone of 78cefad on 2026-12-25 (03:18 to 03:52 UTC), which changes only documents after c6eff0a, ran
+`make test` in 34 minutes and 66.7 core-minutes (user 3930 s, system 73 s), with the same verdicts. Its lock
+check read N/A because the clone had no ../shared beside it, and `signoff lock` passed in the working tree.
 
 The budget has not been met on every run of the same work, because this machine's speed moves. `.ci/run` on
 commit 28d1615 read 84.7 core-minutes (user 4999 s, system 85 s; 08:05 to 08:55 UTC), and the same benches and
@@ -353,33 +356,33 @@ does not show that every run lands within 100. The budget is met by the CI run o
 (c6eff0a), so the cost is no longer in `signoff/pending`; a slower machine state, as in the runs of dd2ebda and
 319fa03, could still take a run above it.
 
-| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, 319fa03 | core-seconds, b14be3c | core-seconds, c6eff0a |
-|---|---|---|---|---|---|---|---|
-| kinchg | rows | float | 93 | 1415 | 2312 | 2478 | 1500 |
-| kinchg | rows | current | 90 | 714 | 1210 | 1015 | 791 |
-| kinchg | rows | wakeup | 3 | 549 | 841 | 1330 | 594 |
-| kinchg | rows | track | 3 | 415 | 659 | 684 | 440 |
-| kinchg | rows | collapse | 3 | 291 | 548 | 497 | 319 |
-| kinchg | rows | agree | 3 | 177 | 247 | 190 (failed) | 253 |
-| kinchg | rows | efficiency | 3 | 141 | 212 | 236 | 240 |
-| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 316 | 200 | 195 |
-| kinchg | rows | detector | 30 | 164 | 279 | 302 | 194 |
-| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 200 | 319 | 127 |
-| kinchg | rows | charge | 3 | 85 | 105 | 160 | 82 |
-| kinchg | rows | loop | 3 | 64 | 93 | 130 | 71 |
-| kinchg | fault kc_track_tap_unit | track (vset from b14be3c) | 3 | 667 | 803 | 7 (failed) | 29 |
-| kinchg | rows | vset | 3 | | | 22 | 20 |
-| kinchg | rows | drain | 3 | 5 | 6 | 6 | 4 |
-| kinchg | rows | quiescent | 1 | 4 | 5 | 5 | 4 |
-| kinchg | rows | powerdown | 3 | 4 | 5 | 7 | 4 |
-| kinchg | rows | buffer | 3 | 1 | 1 | 2 | 2 |
-| kinchg | all | | 280 (283 from b14be3c) | 5092 | 7841 | 7589 | 4868 |
-| kinchg_core | rows | core | 90 | 368 | 347 | not run | 425 |
-| kinchg_core | all | | 90 | 368 | 347 | not run | 425 |
-| `make test` (user plus system, from `time`) | | | | 5084 | 7694 | 7390 | 5203 |
+| configuration | group | bench | runs | core-seconds, 28d1615 | core-seconds, 319fa03 | core-seconds, b14be3c | core-seconds, c6eff0a | core-seconds, 78cefad |
+|---|---|---|---|---|---|---|---|---|
+| kinchg | rows | float | 93 | 1415 | 2312 | 2478 | 1500 | 1152 |
+| kinchg | rows | current | 90 | 714 | 1210 | 1015 | 791 | 559 |
+| kinchg | rows | wakeup | 3 | 549 | 841 | 1330 | 594 | 498 |
+| kinchg | rows | track | 3 | 415 | 659 | 684 | 440 | 306 |
+| kinchg | rows | collapse | 3 | 291 | 548 | 497 | 319 | 218 |
+| kinchg | rows | agree | 3 | 177 | 247 | 190 (failed) | 253 | 189 |
+| kinchg | rows | efficiency | 3 | 141 | 212 | 236 | 240 | 174 |
+| kinchg | fault kc_det_divider_unit | detector | 30 | 234 | 316 | 200 | 195 | 182 |
+| kinchg | rows | detector | 30 | 164 | 279 | 302 | 194 | 160 |
+| kinchg | fault kc_bias_core_copy | charge | 3 | 162 | 200 | 319 | 127 | 119 |
+| kinchg | rows | charge | 3 | 85 | 105 | 160 | 82 | 69 |
+| kinchg | rows | loop | 3 | 64 | 93 | 130 | 71 | 55 |
+| kinchg | fault kc_track_tap_unit | track (vset from b14be3c) | 3 | 667 | 803 | 7 (failed) | 29 | 26 |
+| kinchg | rows | vset | 3 | | | 22 | 20 | 14 |
+| kinchg | rows | drain | 3 | 5 | 6 | 6 | 4 | 4 |
+| kinchg | rows | quiescent | 1 | 4 | 5 | 5 | 4 | 4 |
+| kinchg | rows | powerdown | 3 | 4 | 5 | 7 | 4 | 4 |
+| kinchg | rows | buffer | 3 | 1 | 1 | 2 | 2 | 1 |
+| kinchg | all | | 280 (283 from b14be3c) | 5092 | 7841 | 7589 | 4868 | 3734 |
+| kinchg_core | rows | core | 90 | 368 | 347 | not run | 425 | 355 |
+| kinchg_core | all | | 90 | 368 | 347 | not run | 425 | 355 |
+| `make test` (user plus system, from `time`) | | | | 5084 | 7694 | 7390 | 5203 | 4004 |
 
 In each run the run folders sum to more than `time make test` counts (5460 against 5084 s for 28d1615, 8188
-against 7694 s for 319fa03, 5293 against 5203 s for c6eff0a), so their spans hold some time that was not CPU
+against 7694 s for 319fa03, 5293 against 5203 s for c6eff0a, 4089 against 4004 s for 78cefad), so their spans hold some time that was not CPU
 time; where it went was not measured.
 The core-seconds of each bench are the sum over its run folders of the time from the first file written to the
 last (`benches/cost.py`). For single-threaded runs on a machine with a free core for each, that is their CPU time;
